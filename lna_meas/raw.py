@@ -1,8 +1,11 @@
-import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.utils.detect_encoding import EncodingDetectError
+from spicelib.raw.raw_classes import SpiceReadException
 
 
 class RawFileError(ValueError):
@@ -26,23 +29,26 @@ class RawPlot:
 
 
 # READING
+# spicelib parses the file. It accepts a few damaged files without a word (a cut last number,
+# extra values, a wrong variable count, nan), so those are checked here before and after.
+
+POINT_LINE = re.compile(r"^\s*\d+\s", re.MULTILINE)
+
 
 def read_raw(path, plotname: str | None = None) -> RawPlot:
     path = Path(path)
+    text = _read_text(path)
+    blocks = _split_plots(text, path)
+
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise RawFileError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise RawFileError(f"{path}: not a text file (binary raw files are not read, use 'set filetype=ascii')") from None
-    except OSError as error:
-        raise RawFileError(f"{path}: {error.strerror}") from None
-
-    # A cut-off write leaves the last line open and its last number can still parse.
-    if text and not text.endswith("\n"):
-        raise RawFileError(f"{path}: truncated, the last line is incomplete")
-
-    plots = [_parse_plot(block, str(path)) for block in _split_plots(text, str(path))]
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        plots = [_convert(plot, block, path) for plot, block in zip(raw.plots, blocks, strict=True)]
+    except RawFileError:
+        raise
+    except (SpiceReadException, EncodingDetectError, ValueError, IndexError, KeyError) as error:
+        if "end of file encountered too early" in str(error):
+            raise RawFileError(f"{path}: truncated ({error})") from None
+        raise RawFileError(f"{path}: cannot read: {error}") from None
 
     if plotname is not None:
         chosen = [plot for plot in plots if plot.plotname == plotname]
@@ -55,134 +61,83 @@ def read_raw(path, plotname: str | None = None) -> RawPlot:
     return plots[0]
 
 
-def _split_plots(text: str, source: str) -> list[list[str]]:
-    blocks: list[list[str]] = []
-    for line in text.splitlines():
-        if line.startswith("Title:"):
-            blocks.append([])
-        if not blocks:
-            if line.strip():
-                raise RawFileError(f"{source}: does not start with a 'Title:' line")
-            continue
-        blocks[-1].append(line)
-    if not blocks:
-        raise RawFileError(f"{source}: empty file")
+def _read_text(path: Path) -> str:
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise RawFileError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise RawFileError(f"{path}: not a text file (binary raw files are not read, use 'set filetype=ascii')") from None
+    except OSError as error:
+        raise RawFileError(f"{path}: {error.strerror}") from None
+
+    if not text.strip():
+        raise RawFileError(f"{path}: empty file")
+    if not text.startswith("Title:"):
+        raise RawFileError(f"{path}: does not start with a 'Title:' line")
+    # A cut-off write leaves the last line open and its last number can still parse.
+    if not text.endswith("\n"):
+        raise RawFileError(f"{path}: truncated, the last line is incomplete")
+    return text
+
+
+def _split_plots(text: str, path: Path) -> list[str]:
+    blocks = ["Title:" + block for block in text.split("Title:")[1:]]
+    for block in blocks:
+        header, values_mark, values = block.partition("\nValues:\n")
+        if re.search(r"^Binary:", header, re.MULTILINE):
+            raise RawFileError(f"{path}: binary raw file, write it with 'set filetype=ascii'")
+        if not values_mark:
+            raise RawFileError(f"{path}: no 'Values:' section (truncated file?)")
+        for key in ("No. Variables", "No. Points"):
+            if _header_count(block, key, path) < 1:
+                raise RawFileError(f"{path}: '{key}' is zero, nothing to read")
     return blocks
 
 
-def _parse_plot(lines: list[str], source: str) -> RawPlot:
-    header: dict[str, str] = {}
-    variables: list[tuple[str, str]] = []
-    in_variables = False
-    values_at = None
+def _header_count(block: str, key: str, path: Path) -> int:
+    match = re.search(rf"^{re.escape(key)}:\s*(\S+)", block, re.MULTILINE)
+    if match is None:
+        raise RawFileError(f"{path}: header has no '{key}:' line")
+    try:
+        return int(match.group(1))
+    except ValueError:
+        raise RawFileError(f"{path}: '{key}: {match.group(1)}' is not a count") from None
 
-    # HEADER
-    for number, line in enumerate(lines):
-        key, colon, rest = line.partition(":")
-        if in_variables and not line.startswith((" ", "\t")) and colon:
-            in_variables = False
-        if in_variables:
-            if line.strip():
-                variables.append(_parse_variable(line, source))
-            continue
-        if not colon:
-            raise RawFileError(f"{source}: unexpected header line {line!r}")
-        key = key.strip()
-        if key == "Binary":
-            raise RawFileError(f"{source}: binary raw file, write it with 'set filetype=ascii'")
-        if key == "Values":
-            values_at = number + 1
-            break
-        if key == "Variables":
-            in_variables = True
-            if rest.strip():
-                variables.append(_parse_variable(rest, source))
-            continue
-        header[key] = rest.strip()
 
-    for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
-        if key not in header:
-            raise RawFileError(f"{source}: header has no '{key}:' line")
-    if values_at is None:
-        raise RawFileError(f"{source}: no 'Values:' section (truncated file?)")
+def _convert(plot, block: str, path: Path) -> RawPlot:
+    variable_count = _header_count(block, "No. Variables", path)
+    point_count = _header_count(block, "No. Points", path)
+    names = list(plot.get_trace_names())
+    if len(names) != variable_count:
+        raise RawFileError(f"{path}: header gives {variable_count} variables but lists {len(names)}")
 
-    variable_count = _parse_count(header, "No. Variables", source)
-    point_count = _parse_count(header, "No. Points", source)
-    if len(variables) != variable_count:
-        raise RawFileError(f"{source}: header gives {variable_count} variables but lists {len(variables)}")
-    names = [name for name, _ in variables]
-    if len(set(names)) != len(names):
-        raise RawFileError(f"{source}: a variable name is listed twice")
+    # ngspice starts every point with its index on a line of its own
+    listed = len(POINT_LINE.findall(block.partition("\nValues:\n")[2]))
+    if listed > point_count:
+        raise RawFileError(f"{path}: more values than the {point_count} points in the header")
 
-    flags = header["Flags"].split()
-    if "complex" in flags:
-        is_complex = True
-    elif "real" in flags:
-        is_complex = False
-    else:
-        raise RawFileError(f"{source}: unknown flags {header['Flags']!r}")
-
-    # VALUES
-    tokens = " ".join(lines[values_at:]).split()
-    stride = variable_count + 1
-    if len(tokens) < stride * point_count:
-        complete = len(tokens) // stride
-        raise RawFileError(f"{source}: truncated, holds {complete} of {point_count} points")
-    if len(tokens) > stride * point_count:
-        raise RawFileError(f"{source}: more values than the {point_count} points in the header")
-
-    data = np.empty((variable_count, point_count), dtype=complex if is_complex else float)
-    for point in range(point_count):
-        row = tokens[point * stride:(point + 1) * stride]
-        if row[0] != str(point):
-            raise RawFileError(f"{source}: point {point} is numbered {row[0]!r}")
-        for index, token in enumerate(row[1:]):
-            data[index, point] = _parse_number(token, is_complex, source, point, names[index])
-
+    is_complex = "complex" in plot.flags
     vectors = {}
     kinds = {}
-    for index, (name, kind) in enumerate(variables):
-        vector = data[index]
+    for name in names:
+        trace = plot.get_trace(name)
+        vector = np.asarray(trace.get_wave(0))
+        if len(vector) != point_count:
+            raise RawFileError(f"{path}: truncated, {name} holds {len(vector)} of {point_count} points")
+        if not np.all(np.isfinite(vector)):
+            point = int(np.flatnonzero(~np.isfinite(vector))[0])
+            raise RawFileError(f"{path}: point {point}, {name}: value {vector[point]} is not finite")
         # ngspice writes the frequency scale of a complex plot with a zero imaginary part
-        if kind == "frequency":
+        if trace.whattype == "frequency":
             vector = vector.real.copy()
+        elif not is_complex:
+            vector = vector.real.astype(float)
         vectors[name] = vector
-        kinds[name] = kind
+        kinds[name] = trace.whattype
 
-    return RawPlot(source, header.get("Title", ""), header["Plotname"], is_complex, vectors, kinds)
-
-
-def _parse_variable(line: str, source: str) -> tuple[str, str]:
-    fields = line.split()
-    if len(fields) < 3:
-        raise RawFileError(f"{source}: bad variable line {line.strip()!r}")
-    return fields[1], fields[2]
-
-
-def _parse_count(header: dict[str, str], key: str, source: str) -> int:
-    try:
-        count = int(header[key])
-    except ValueError:
-        raise RawFileError(f"{source}: '{key}: {header[key]}' is not a count") from None
-    if count < 1:
-        raise RawFileError(f"{source}: '{key}: {count}', nothing to read")
-    return count
-
-
-def _parse_number(token: str, is_complex: bool, source: str, point: int, name: str):
-    try:
-        if is_complex:
-            real, imaginary = token.split(",")
-            value = complex(float(real), float(imaginary))
-            finite = math.isfinite(value.real) and math.isfinite(value.imag)
-        else:
-            value = float(token)
-            finite = math.isfinite(value)
-    except ValueError:
-        raise RawFileError(f"{source}: point {point}, {name}: cannot read {token!r}") from None
-    if not finite:
-        raise RawFileError(f"{source}: point {point}, {name}: value {token!r} is not finite")
-    return value
+    title = re.search(r"^Title:\s*(.*)$", block, re.MULTILINE).group(1).strip()
+    return RawPlot(str(path), title, plot.get_plot_name(), is_complex, vectors, kinds)
 
 
 # WRITING

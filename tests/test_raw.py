@@ -63,7 +63,7 @@ def test_empty_file(tmp_path):
 
 
 def test_garbled_number():
-    with pytest.raises(RawFileError, match=r"point 1, s_1_1: cannot read"):
+    with pytest.raises(RawFileError, match=r"s_1_1: .* is not a complex value"):
         read_raw(CASES / "garbled_raw.txt")
 
 
@@ -71,7 +71,7 @@ def test_truncated_at_a_point(tmp_path, ngspice_cases):
     text = (ngspice_cases / "rc_sparam.raw").read_text()
     path = tmp_path / "cut.raw"
     path.write_text(text[:text.index(" 2\t")])
-    with pytest.raises(RawFileError, match="truncated, holds 2 of 3 points"):
+    with pytest.raises(RawFileError, match="truncated .*end of file"):
         read_raw(path)
 
 
@@ -93,10 +93,10 @@ def test_truncated_header(tmp_path, ngspice_cases):
 
 @pytest.mark.parametrize("old, new, message", [
     ("No. Points: 3", "No. Points: 2", "more values than the 2 points"),
-    ("No. Points: 3", "No. Points: 4", "truncated, holds 3 of 4 points"),
+    ("No. Points: 3", "No. Points: 4", "truncated .*end of file"),
     ("No. Variables: 5", "No. Variables: 4", "header gives 4 variables but lists 5"),
     ("Flags: complex", "Flags: real", "cannot read"),
-    ("\n 1\t", "\n 7\t", "point 1 is numbered '7'"),
+    ("\n 1\t", "\n 7\t", r"point is not in sequence \(1 != 7\)"),
     ("No. Points: 3", "No. Points: three", "not a count"),
 ])
 def test_inconsistent_header(tmp_path, ngspice_cases, old, new, message):
