@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test sim clean
+.PHONY: all rtl test sim crossings clean
 
 all: rtl
 
@@ -33,6 +33,11 @@ sim: all
 	cat build/sim_system.log; \
 	grep -o 'selftest_pass=[^,]*' build/sim_system.log || status=1; \
 	exit $$status
+
+# CROSSINGS OF THE SPECIFIED RANGES
+# Outside CI. Writes doc/crossings.rst, and exits non-zero on any missed row, fallback or failed run.
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

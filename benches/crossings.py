@@ -1,0 +1,187 @@
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "crossings"
+LOCKED = ROOT / "signoff" / "lna.toml"
+LOCKED_CORNERS = {"tt", "ss_cold", "ss_hot", "ff_cold"}
+
+# CROSSINGS
+# Each is a corner of its own beside the locked four. The slow process keeps its low supply and
+# the fast process its high one, except where the crossing names the supply.
+CROSSINGS = [
+    ("ss_cold", "ss", 1.08, 1.08, -20, "wcs", "slow and cold at 1.08 V"),
+    ("ff_hot_low", "ff", 1.08, 1.08, 85, "bcs", "fast and hot at 1.08 V"),
+    ("ss_bcs_cold", "ss", 1.08, 1.08, -20, "bcs", "slow devices, bcs passives, cold"),
+    ("ss_bcs_hot", "ss", 1.08, 1.08, 85, "bcs", "slow devices, bcs passives, hot"),
+    ("ff_wcs_cold", "ff", 1.32, 1.32, -20, "wcs", "fast devices, wcs passives, cold"),
+    ("ff_wcs_hot", "ff", 1.32, 1.32, 85, "wcs", "fast devices, wcs passives, hot"),
+    ("tt_vddd_high", "tt", 1.08, 1.32, 27, None, "vdd 1.08 V, vddd 1.32 V"),
+    ("tt_vdd_high", "tt", 1.32, 1.08, 27, None, "vdd 1.32 V, vddd 1.08 V"),
+]
+
+# BENCHES
+# The figures shown in the record, by bench. The rows themselves are judged by signoff sim.
+BENCHES = {
+    "sparam": ["s21_high_db", "gain_step_db", "s11_worst_db", "s22_high_db", "s22_low_db", "mu_min"],
+    "noise": ["nf_high_db", "nf_low_db"],
+    "headroom": ["vds_margin_mv"],
+    "bias": ["phase_margin_deg", "core_current_error_pct"],
+    "power": ["supply_mw"],
+    "detector": ["step_error_db", "high_level_mv"],
+    "comparator": ["dead_path_pass", "small_step_pass", "skew_mv"],
+    "hold": ["droop_mv"],
+    "logic_smoke": ["logic_errors"],
+    "system": ["selftest_pass", "margin_good_mv"],
+}
+
+
+def binding_rows(crossing: str) -> set[str]:
+    # Stretch rows, and rows held at named corners other than this one, bind no crossing,
+    # although signoff sim prints them.
+    rows = []
+    path = LOCKED
+    while path:
+        config = tomllib.loads(path.read_text())
+        rows += config.get("spec", [])
+        path = ROOT / config["include"] if "include" in config else None
+    return {row["name"] for row in rows
+            if crossing in row.get("corners", [crossing]) and not row.get("stretch")}
+
+
+def write_config(name, process, vdd, vddd, temp, passives) -> Path:
+    lines = [
+        'include = "signoff/lna.toml"',
+        "",
+        "[[corner]]",
+        f'name = "{name}"',
+        f'process = "{process}"',
+        f"vdd = {vdd}",
+        f"temp = {temp}",
+    ]
+    if passives:
+        lines += [f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"']
+    lines.append(f"params = {{vddd = {vddd}}}")
+    path = BUILD / f"crossing_{name}.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def parse(output: str, bench: str, crossing: str, binding: set[str]):
+    figures = {}
+    match = re.search(rf"^{bench} {crossing}: (.*)$", output, re.MULTILINE)
+    if match:
+        for item in match.group(1).split(", "):
+            key, equals, value = item.partition("=")
+            if not equals:
+                raise ValueError(f"{bench} at {crossing}: cannot read {item!r}")
+            figures[key.strip()] = value.strip()
+
+    rows = [(name, text) for name, text in re.findall(r"^row (\S+), (.*)$", output, re.MULTILINE) if name in binding]
+    missed = [name for name, text in rows if not text.startswith("met")]
+    return figures, rows, missed
+
+
+def run(config: Path, crossing: str, bench: str) -> dict:
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", crossing, "--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (BUILD / f"{crossing}.{bench}.log").write_text(" ".join(command) + "\n" + output)
+
+    figures, rows, missed = parse(output, bench, crossing, binding_rows(crossing))
+
+    # ngspice says so in its log when the DC solution failed and a transient found the point
+    logs = list((ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}").glob(f"spec/{bench}/{crossing}*/run.log"))
+    fallback = any("Transient op started" in log.read_text(errors="replace") for log in logs)
+
+    return {
+        "crossing": crossing,
+        "bench": bench,
+        "status": result.returncode,
+        "figures": figures,
+        "rows": rows,
+        "missed": missed,
+        "operating_point": "no log" if not logs else ("transient fallback" if fallback else "DC"),
+    }
+
+
+def verdict(record: dict) -> str:
+    if not record["figures"]:
+        return f"failed to run (exit {record['status']})"
+    if record["missed"]:
+        return "not met: " + ", ".join(record["missed"])
+    if not record["rows"]:
+        return "no row at this crossing"
+    return "met: " + ", ".join(name for name, _ in record["rows"])
+
+
+def write_record(records: list[dict], command: str) -> Path:
+    descriptions = {name: text for name, *_, text in CROSSINGS}
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "This file is generated by ``benches/crossings.py`` from one run of ``" + command + "``,",
+        "on the schematic. Each block's shortest bench and the system bench run at corners beyond",
+        "the four locked ones, with the rows of ``signoff/lna.toml`` judged by ``signoff sim`` there.",
+        "Stretch rows, and rows held at other named corners, are left out of the verdict. The",
+        "operating point column says whether ngspice found the DC solution or fell back to a transient.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 18 12 40 12 18",
+        "",
+        "   * - Crossing",
+        "     - Bench",
+        "     - Figures",
+        "     - Operating point",
+        "     - Rows",
+    ]
+    for record in records:
+        shown = [f"{key} = {record['figures'][key]}" for key in BENCHES[record["bench"]] if key in record["figures"]]
+        lines += [
+            f"   * - {record['crossing']} ({descriptions[record['crossing']]})",
+            f"     - {record['bench']}",
+            f"     - {', '.join(shown) or '-'}",
+            f"     - {record['operating_point']}",
+            f"     - {verdict(record)}",
+        ]
+    path = ROOT / "doc" / "crossings.rst"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=6, help="ngspice runs at once")
+    parser.add_argument("--only", nargs="*", default=[], help="crossings to run, all by default")
+    parser.add_argument("--benches", nargs="*", default=[], help="benches to run, all by default")
+    arguments = parser.parse_args()
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing[0] in arguments.only]
+    jobs = []
+    for name, process, vdd, vddd, temp, passives, _ in chosen:
+        config = LOCKED if name in LOCKED_CORNERS else write_config(name, process, vdd, vddd, temp, passives)
+        jobs += [(config, name, bench) for bench in BENCHES if not arguments.benches or bench in arguments.benches]
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        records = list(pool.map(lambda job: run(*job), jobs))
+
+    path = write_record(records, "make crossings")
+    failures = [record for record in records if not record["figures"] or record["missed"]
+                or record["operating_point"] != "DC"]
+    for record in records:
+        print(f"{record['crossing']:14s} {record['bench']:12s} {record['operating_point']:18s} {verdict(record)}")
+    print(f"record written to {path.relative_to(ROOT)}; {len(failures)} of {len(records)} runs missed a row, "
+          "fell back or failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parent.parent / "benches" / "crossings.py"
+spec = importlib.util.spec_from_file_location("crossings", SCRIPT)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+OUTPUT = """noise ss_bcs_hot: nf_worst_db=5.2252, nf_high_db=3.9706, nf_low_db=5.2252
+row {first}
+row {second}
+Not a sign-off.
+"""
+MET = "nf, met on the schematic: 4.2 dB (at most 5) at ss_bcs_hot"
+MISSED = "nf_hot, missed on the schematic: 5.2252 dB (at most 5) at ss_bcs_hot"
+
+
+# SIGNOFF SIM OUTPUT
+
+@pytest.mark.parametrize("first, second", [(MET, MISSED), (MISSED, MET)])
+def test_missed_row_found_in_either_order(first, second):
+    output = OUTPUT.format(first=first, second=second)
+    figures, rows, missed = crossings.parse(output, "noise", "ss_bcs_hot", {"nf", "nf_hot"})
+
+    assert figures == {"nf_worst_db": "5.2252", "nf_high_db": "3.9706", "nf_low_db": "5.2252"}
+    assert sorted(name for name, _ in rows) == ["nf", "nf_hot"]
+    assert missed == ["nf_hot"]
+    assert crossings.verdict({"figures": figures, "rows": rows, "missed": missed, "status": 1}) == "not met: nf_hot"
+
+
+def test_row_that_does_not_bind_is_left_out():
+    output = OUTPUT.format(first=MET, second=MISSED)
+    figures, rows, missed = crossings.parse(output, "noise", "ss_bcs_hot", {"nf"})
+    assert missed == []
+    assert crossings.verdict({"figures": figures, "rows": rows, "missed": missed, "status": 0}) == "met: nf"
+
+
+def test_no_figures_is_a_failed_run():
+    figures, rows, missed = crossings.parse("SIGNOFF ERROR: no bench noise\n", "noise", "ss_bcs_hot", {"nf"})
+    assert figures == {}
+    assert crossings.verdict({"figures": figures, "rows": rows, "missed": missed, "status": 2}) == "failed to run (exit 2)"
+
+
+def test_garbled_figure_line_fails():
+    with pytest.raises(ValueError, match="cannot read 'nf_high_db 3.9'"):
+        crossings.parse("noise tt: nf_worst_db=4.1, nf_high_db 3.9\n", "noise", "tt", {"nf"})
+
+
+# ROWS THAT BIND A CROSSING
+
+def test_binding_rows_from_the_configuration():
+    hot = crossings.binding_rows("ss_bcs_hot")
+    cold = crossings.binding_rows("ss_cold")
+    assert "s21_high" in hot and "s21_high" in cold
+    assert "nf_typical" not in hot          # stretch
+    assert "power" not in hot               # held at tt alone
+    assert "headroom" in cold and "headroom" not in hot
