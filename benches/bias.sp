@@ -33,6 +33,7 @@ set num_threads=1
 * The supply ramps from 0 with VG1 at 0, so the loop must bring the core to its current on its own.
 * The settled end of the same run gives the operating point.
 tran 2n 6u uic
+
 * Core current from the DC drop on both Ls, whose series R is that of ind_q10 at 1.8 nH.
 let r_ls = 2 * pi * 5.775e9 * 1.8e-9 / 10
 meas tran s1p_v find v(xamp.s1p) at=5.9u
@@ -52,6 +53,18 @@ let rd_error_mv = 1000 * (rd_v - tap_v)
 let pmos_copy_vsd_mv = 1000 * (vdd_v - rd_v)
 echo "rd_error_mv = $&rd_error_mv"
 echo "pmos_copy_vsd_mv = $&pmos_copy_vsd_mv"
+
+* START-UP
+* startup_us is the time at which VG1 first reaches 90 % of its settled value. The start-up gate
+* must have fallen near vss by the end, or its sink would take part of the PMOS diode's 50 uA.
+meas tran vg1_settled find v(xamp.vg1) at=5.9u
+let vg1_mark = 0.9 * vg1_settled
+meas tran startup_s when v(xamp.vg1)=$&vg1_mark rise=1
+meas tran startup_gate_v find v(xamp.xbias.startup) at=5.9u
+let startup_us = startup_s * 1e6
+let startup_gate_mv = 1000 * startup_gate_v
+echo "startup_us = $&startup_us"
+echo "startup_gate_mv = $&startup_gate_mv"
 
 * LOOP GAIN
 * Voltage injection, then current injection, combined by Middlebrook's double-injection formula.

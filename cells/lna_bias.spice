@@ -25,6 +25,14 @@ xncas vcas vcas ncas vss sg13_lv_nmos w=2u l=1u   $ upper diode of the stack
 xncab ncas ncas vss vss sg13_lv_nmos w=2u l=1u    $ lower diode of the stack
 xpcas vcas pd vdd vdd sg13_lv_pmos w=12.8u l=1u ng=2   $ one fifth of the PMOS diode, 10 uA
 
+* START-UP
+* The PMOS diode and the cascode stack hold each other at zero current when the supply comes up
+* slowly, and the replica then never draws. xsup pulls pd down until the stack has a gate voltage,
+* and the stack then holds the start-up gate low, leaving only the pull-up's 1 uA.
+xsul startup vss vdd vdd sg13_lv_pmos w=0.5u l=10u    $ weak pull-up
+xsus startup vcas vss vss sg13_lv_nmos w=1u l=0.5u    $ on once vcas passes a Vt
+xsup pd startup vss vss sg13_lv_nmos w=1u l=0.5u      $ start-up sink on the PMOS diode
+
 * PMOS COPY INTO THE REPLICA
 * Six units for six replica units. Wide for 0.22 V of Vsd, and 1 um long so that the copies at 0.22 V
 * match the diode at 0.5 V.
