@@ -46,17 +46,21 @@ xpln latch_n clock_delayed vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT LATCH
 * Inverters give both latch nodes the same load whatever state the NOR pair
-* holds. cmp_q keeps the decision through the next reset.
+* holds. clock_b clears cmp_q to fail while cmp_clk is low, so the latch has
+* one state at power-up and in every operating point. The sequencer reads
+* cmp_q while cmp_clk is still high.
 xisn set latch_n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xisp set latch_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 xirn reset latch_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 xirp reset latch_p vdd vdd sg13_lv_pmos w=1u l=0.13u
 xqn1 cmp_q reset vss vss sg13_lv_nmos w=0.5u l=0.13u
 xqn2 cmp_q cmp_q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqp1 q_stack reset vdd vdd sg13_lv_pmos w=2u l=0.13u        $ stacked PMOS at 4x for a balanced NOR
-xqp2 cmp_q cmp_q_b q_stack vdd sg13_lv_pmos w=2u l=0.13u
+xqn3 cmp_q clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqp3 clear_stack clock_b vdd vdd sg13_lv_pmos w=3u l=0.13u   $ three stacked PMOS at 6x
+xqp1 q_stack reset clear_stack vdd sg13_lv_pmos w=3u l=0.13u
+xqp2 cmp_q cmp_q_b q_stack vdd sg13_lv_pmos w=3u l=0.13u
 xqbn1 cmp_q_b set vss vss sg13_lv_nmos w=0.5u l=0.13u
 xqbn2 cmp_q_b cmp_q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqbp1 qb_stack set vdd vdd sg13_lv_pmos w=2u l=0.13u
+xqbp1 qb_stack set vdd vdd sg13_lv_pmos w=2u l=0.13u        $ stacked PMOS at 4x for a balanced NOR
 xqbp2 cmp_q_b cmp_q qb_stack vdd sg13_lv_pmos w=2u l=0.13u
 .ends latch_comparator
