@@ -2,7 +2,9 @@ itabi-lna self-test logic alone, strobes from a 50-ohm tester source
 .include ../cells/lna_logic.spice
 .include ../cells/logic_buffers.spice
 
-* SUPPLY
+* SUPPLIES
+* The comparator clock leaves on vdd and cmp_q comes back from it.
+vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * TESTER PINS
@@ -17,11 +19,11 @@ rten ten_src test_en 50
 vgain gain_src 0 pwl(0 0 240n 0 240.1n {vddd})
 rgain gain_src gain_high 50
 * cmp_q comes through 5 kohm, near the output resistance of the comparator's latch.
-vcmp cmp_src 0 pwl(0 {vddd} 250n {vddd} 250.1n 0)
+vcmp cmp_src 0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
 rcmp cmp_src cmp_q 5k
 
 xlogic gain_high test_en strobe rst_n cmp_q gain_hi trk_zero trk_zero_b trk_high trk_high_b
-+ trk_low trk_low_b share share_b cmp_clk test_pass test_done vddd 0 lna_logic
++ trk_low trk_low_b share share_b cmp_clk test_pass test_done vdd vddd 0 lna_logic
 
 * NEXT-STAGE LOADS
 * Gate and wire loads of the analog blocks, and the tester on the two pads.

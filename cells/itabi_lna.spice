@@ -7,7 +7,7 @@ xrf rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zero
 
 * SELF-TEST LOGIC
 xlogic gain_high test_en strobe rst_n cmp_q gain_hi trk_zero trk_zero_b trk_high trk_high_b
-+ trk_low trk_low_b share share_b cmp_clk test_pass test_done vddd vss lna_logic
++ trk_low trk_low_b share share_b cmp_clk test_pass test_done vdd vddd vss lna_logic
 
 * WIRE LOADS
 * Estimates at about 0.2 fF/um for Metal3 to Metal5 over substrate, with the route length in brackets.

@@ -6,9 +6,16 @@ xrap d2p xa vss rppd w=4u l=0.8u b=0          $ half of the shunt resistance, on
 xmsw xa gate xb vdd sg13_lv_pmos w=20u l=0.13u ng=8   $ Ron well below the rppd arms
 xran xb d2n vss rppd w=4u l=0.8u b=0
 
-* DRIVER ON VDDD
+* DRIVER FROM VDDD TO VDD
+* The switch gate must reach vdd to turn the PMOS off, whichever supply is higher, so the
+* inverter on vddd feeds a cross-coupled shifter on vdd. Its NMOS pair overpowers the PMOS pair
+* with 1.08 V on its gates against 1.32 V of vdd.
 xpi nb gain_hi vddd vddd sg13_lv_pmos w=1u l=0.13u
 xni nb gain_hi vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpo gate nb vddd vddd sg13_lv_pmos w=2u l=0.13u    $ drives the switch gate, about 40 fF
-xno gate nb vss vss sg13_lv_nmos w=1u l=0.13u
+xns shift_b gain_hi vss vss sg13_lv_nmos w=2u l=0.13u
+xnr shift nb vss vss sg13_lv_nmos w=2u l=0.13u
+xps shift_b shift vdd vdd sg13_lv_pmos w=0.5u l=0.26u
+xpr shift shift_b vdd vdd sg13_lv_pmos w=0.5u l=0.26u
+xpo gate shift_b vdd vdd sg13_lv_pmos w=2u l=0.13u    $ drives the switch gate, about 40 fF
+xno gate shift_b vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lna_switch

@@ -41,3 +41,17 @@ xp1 mid in vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1      ; 2:1 for a vddd/2 thre
 xn2 out mid vss vss sg13_lv_nmos w=12u l=0.13u ng=6      ; edge under 1 ns into 1.3 pF at ss_cold
 xp2 out mid vddd vddd sg13_lv_pmos w=24u l=0.13u ng=8    ; 2:1 for equal rise and fall
 .ends logic_drv_pad
+
+* LEVEL SHIFTER
+* Non-inverting, for a crossing in either direction. The NMOS pair must overpower the
+* cross-coupled PMOS with 1.08 V on its gates against 1.32 V on the output supply.
+.subckt logic_level_shift in out supply_in supply_out vss
+xni in_b in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpi in_b in supply_in supply_in sg13_lv_pmos w=1u l=0.13u ng=1
+xns shift_b in vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xnr shift in_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xps shift_b shift supply_out supply_out sg13_lv_pmos w=0.5u l=0.26u ng=1
+xpr shift shift_b supply_out supply_out sg13_lv_pmos w=0.5u l=0.26u ng=1
+xno out shift_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpo out shift_b supply_out supply_out sg13_lv_pmos w=2u l=0.13u ng=1
+.ends logic_level_shift

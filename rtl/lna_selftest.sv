@@ -8,9 +8,9 @@ module lna_selftest (
     input  logic gain_high,
     input  logic cmp_q,
     output logic gain_hi,
-    output logic trk_zero,
-    output logic trk_high,
-    output logic trk_low,
+    output logic hold_zero,
+    output logic hold_high,
+    output logic hold_low,
     output logic share,
     output logic cmp_clk,
     output logic test_pass,
@@ -18,16 +18,19 @@ module lna_selftest (
 );
 
     // PHASE CODES
-    // Bit order: force_high, force_low, trk_zero, trk_high, trk_low, share, test_done.
+    // Bit order: force_high, force_low, hold_zero, hold_high, hold_low, share, test_done.
     // IDLE and ZERO differ in force_high alone, so after reset or test_en is
     // released only that flop can take the next strobe edge. It is the release
     // synchroniser, and every other flop holds D equal to Q until it has settled.
-    localparam logic [6:0] IDLE    = 7'b0011100;
-    localparam logic [6:0] ZERO    = 7'b1011100;
-    localparam logic [6:0] HIGH    = 7'b1001100;
-    localparam logic [6:0] LOW     = 7'b0100100;
-    localparam logic [6:0] COMPARE = 7'b0100010;
-    localparam logic [6:0] DONE    = 7'b0011101;
+    // IDLE is all zeros and the holds are asserted high, so outputs that are
+    // still low before the first event (as in the d_cosim operating point)
+    // leave the holds tracking.
+    localparam logic [6:0] IDLE    = 7'b0000000;
+    localparam logic [6:0] ZERO    = 7'b1000000;
+    localparam logic [6:0] HIGH    = 7'b1010000;
+    localparam logic [6:0] LOW     = 7'b0111000;
+    localparam logic [6:0] COMPARE = 7'b0111110;
+    localparam logic [6:0] DONE    = 7'b0000001;
 
     logic       clear_n;
     logic       force_high;
@@ -38,7 +41,7 @@ module lna_selftest (
     (* fsm_encoding = "none" *) logic [6:0] phase;
 
     assign clear_n = rst_n & test_en;
-    assign {force_high, force_low, trk_zero, trk_high, trk_low, share, test_done} = phase;
+    assign {force_high, force_low, hold_zero, hold_high, hold_low, share, test_done} = phase;
 
     // SEQUENCE
     always_comb begin
