@@ -26,9 +26,9 @@ xncab ncas ncas vss vss sg13_lv_nmos w=2u l=1u    $ lower diode of the stack
 xpcas vcas pd vdd vdd sg13_lv_pmos w=12.8u l=1u ng=2   $ one fifth of the PMOS diode, 10 uA
 
 * START-UP
-* The PMOS diode and the cascode stack hold each other at zero current when the supply comes up
-* slowly, and the replica then never draws. xsup pulls pd down until the stack has a gate voltage,
-* and the stack then holds the start-up gate low, leaving only the pull-up's 1 uA.
+* The PMOS diode and the cascode stack also balance at zero current, with pd at vdd and vcas at
+* vss, and the replica then never draws. xsup pulls pd down until the stack has a gate voltage,
+* and the stack then holds the start-up gate low. Only the pull-up's 1 to 2.6 uA remains.
 xsul startup vss vdd vdd sg13_lv_pmos w=0.5u l=10u    $ weak pull-up
 xsus startup vcas vss vss sg13_lv_nmos w=1u l=0.5u    $ on once vcas passes a Vt
 xsup pd startup vss vss sg13_lv_nmos w=1u l=0.5u      $ start-up sink on the PMOS diode
