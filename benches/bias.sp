@@ -33,7 +33,6 @@ set num_threads=1
 * The supply ramps from 0 with VG1 at 0, so the loop must bring the core to its current on its own.
 * The settled end of the same run gives the operating point.
 tran 2n 6u uic
-
 * Core current from the DC drop on both Ls, whose series R is that of ind_q10 at 1.8 nH.
 let r_ls = 2 * pi * 5.775e9 * 1.8e-9 / 10
 meas tran s1p_v find v(xamp.s1p) at=5.9u
