@@ -53,6 +53,18 @@ let pmos_copy_vsd_mv = 1000 * (vdd_v - rd_v)
 echo "rd_error_mv = $&rd_error_mv"
 echo "pmos_copy_vsd_mv = $&pmos_copy_vsd_mv"
 
+* START-UP
+* startup_us is the time at which VG1 first reaches 90 % of its settled value. The start-up gate
+* must have fallen near vss by the end, or its sink would take part of the PMOS diode's 50 uA.
+meas tran vg1_settled find v(xamp.vg1) at=5.9u
+let vg1_mark = 0.9 * vg1_settled
+meas tran startup_s when v(xamp.vg1)=$&vg1_mark rise=1
+meas tran startup_gate_v find v(xamp.xbias.startup) at=5.9u
+let startup_us = startup_s * 1e6
+let startup_gate_mv = 1000 * startup_gate_v
+echo "startup_us = $&startup_us"
+echo "startup_gate_mv = $&startup_gate_mv"
+
 * LOOP GAIN
 * Voltage injection, then current injection, combined by Middlebrook's double-injection formula.
 op
