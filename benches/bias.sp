@@ -33,16 +33,17 @@ set num_threads=1
 * The supply ramps from 0 with VG1 at 0, so the loop must bring the core to its current on its own.
 * The settled end of the same run gives the operating point.
 tran 2n 6u uic
-* Core current from the DC drop on both Ls, whose series R is that of ind_q10 at 1.8 nH.
-let r_ls = 2 * pi * 5.775e9 * 1.8e-9 / 10
-meas tran s1p_v find v(xamp.s1p) at=5.9u
-meas tran s1n_v find v(xamp.s1n) at=5.9u
-let core_a = (s1p_v + s1n_v) / r_ls
+* Core current from the current in both Ls, so that it holds whatever DC resistance ind_q10 has.
+meas tran ls_p_a find i(l.xamp.xlsp.l1) at=5.9u
+meas tran ls_n_a find i(l.xamp.xlsn.l1) at=5.9u
+let core_a = ls_p_a + ls_n_a
+let core_current_ma = 1000 * core_a
 meas tran iref_node_v find v(iref) at=5.9u
 meas tran vdd_v find v(vdd) at=5.9u
 let iref_in = 50u + (vdd_v - iref_node_v) / 1meg
-let ratio = core_a / (2 * 58 * iref_in)
+let ratio = core_a / (2 * 58 * 7 / 6 * iref_in)
 let error_pct = 100 * abs(ratio - 1)
+echo "core_current_ma = $&core_current_ma"
 echo "core_current_ratio = $&ratio"
 echo "core_current_error_pct = $&error_pct"
 meas tran vg1_v find v(xamp.vg1) at=5.9u
@@ -75,5 +76,23 @@ let pm = 180 + phase_at_unity
 echo "phase_margin_deg = $&pm"
 echo "loop_gain_db = $&dc_gain_db"
 echo "unity_gain_hz = $&unity_hz"
+
+* CORE CURRENT AGAINST THE INDUCTOR DC RESISTANCE
+* The replica's rppd copies stay as sized while the DC resistance of every core inductor is halved,
+* then doubled, to show how far the core current depends on that estimate.
+alterparam ind_q10 rdc_scale=0.5
+reset
+tran 2n 6u uic
+meas tran ls_p_half find i(l.xamp.xlsp.l1) at=5.9u
+meas tran ls_n_half find i(l.xamp.xlsn.l1) at=5.9u
+let core_half_ma = 1000 * (ls_p_half + ls_n_half)
+echo "core_current_rdc_half_ma = $&core_half_ma"
+alterparam ind_q10 rdc_scale=2
+reset
+tran 2n 6u uic
+meas tran ls_p_double find i(l.xamp.xlsp.l1) at=5.9u
+meas tran ls_n_double find i(l.xamp.xlsn.l1) at=5.9u
+let core_double_ma = 1000 * (ls_p_double + ls_n_double)
+echo "core_current_rdc_double_ma = $&core_double_ma"
 .endc
 .end

@@ -33,16 +33,16 @@ xdut rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zer
 + trk_low trk_low_b share share_b cmp_clk cmp_q vdd vddd 0 lna_rf
 
 .save v(xdut.xamp.d1p) v(xdut.xamp.s1p) v(xdut.xamp.src2p) v(xdut.xamp.d2p) v(xdut.xamp.d1n) v(xdut.xamp.s1n) v(xdut.xamp.src2n) v(xdut.xamp.d2n)
-.save @n.xdut.xamp.xcore.xm1p.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm1n.nsg13_lv_nmos[vdss]
-.save @n.xdut.xamp.xcore.xm2p.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm2n.nsg13_lv_nmos[vdss]
+.save @n.xdut.xamp.xcore.xm1p_01.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm1n_01.nsg13_lv_nmos[vdss]
+.save @n.xdut.xamp.xcore.xm2p_01.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm2n_01.nsg13_lv_nmos[vdss]
 
 .control
 set num_threads=1
 tran 5n 2u
-let m1p = 1000 * (v(xdut.xamp.d1p) - v(xdut.xamp.s1p) - @n.xdut.xamp.xcore.xm1p.nsg13_lv_nmos[vdss])
-let m1n = 1000 * (v(xdut.xamp.d1n) - v(xdut.xamp.s1n) - @n.xdut.xamp.xcore.xm1n.nsg13_lv_nmos[vdss])
-let m2p = 1000 * (v(xdut.xamp.d2p) - v(xdut.xamp.src2p) - @n.xdut.xamp.xcore.xm2p.nsg13_lv_nmos[vdss])
-let m2n = 1000 * (v(xdut.xamp.d2n) - v(xdut.xamp.src2n) - @n.xdut.xamp.xcore.xm2n.nsg13_lv_nmos[vdss])
+let m1p = 1000 * (v(xdut.xamp.d1p) - v(xdut.xamp.s1p) - @n.xdut.xamp.xcore.xm1p_01.nsg13_lv_nmos[vdss])
+let m1n = 1000 * (v(xdut.xamp.d1n) - v(xdut.xamp.s1n) - @n.xdut.xamp.xcore.xm1n_01.nsg13_lv_nmos[vdss])
+let m2p = 1000 * (v(xdut.xamp.d2p) - v(xdut.xamp.src2p) - @n.xdut.xamp.xcore.xm2p_01.nsg13_lv_nmos[vdss])
+let m2n = 1000 * (v(xdut.xamp.d2n) - v(xdut.xamp.src2n) - @n.xdut.xamp.xcore.xm2n_01.nsg13_lv_nmos[vdss])
 meas tran m1p_margin_mv avg m1p from=1.8u to=2u
 meas tran m1n_margin_mv avg m1n from=1.8u to=2u
 meas tran m2p_margin_mv avg m2p from=1.8u to=2u

@@ -18,15 +18,15 @@ def measure(run_dir: Path) -> dict[str, float]:
     modes = {state: mixed_mode(network_from_raw(read_raw(run_dir / f"sparam_{state}.raw"))) for state in STATES}
 
     s21 = {}
+    s22 = {}
     s11_worst = []
-    s22_worst = []
     mu_dd = []
     mu_cc = []
     for state, mode in modes.items():
         frequency = mode.frequency
         s21[state] = db20(value_at(frequency, mode.sdd[:, 1, 0], GAIN_FREQUENCY))
         s11_worst.append(band_max(frequency, db20(mode.sdd[:, 0, 0]), *BAND))
-        s22_worst.append(band_max(frequency, db20(mode.sdd[:, 1, 1]), *BAND))
+        s22[state] = band_max(frequency, db20(mode.sdd[:, 1, 1]), *BAND)
         mu_dd.append(band_min(frequency, edwards_sinsky_mu(mode.sdd), *STABILITY_SPAN))
         mu_cc.append(band_min(frequency, edwards_sinsky_mu(mode.scc), *STABILITY_SPAN))
 
@@ -38,7 +38,9 @@ def measure(run_dir: Path) -> dict[str, float]:
         "mu_min": min(mu_dd + mu_cc),
         "mu_dd_min": min(mu_dd),
         "mu_cc_min": min(mu_cc),
-        "s22_worst_db": max(s22_worst),
+        "s22_worst_db": max(s22.values()),
+        "s22_high_db": s22["high"],
+        "s22_low_db": s22["low"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):

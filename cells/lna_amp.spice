@@ -11,8 +11,8 @@ xl1p d1p src2p vss ind_q10 l=1.9n
 xl1n d1n src2n vss ind_q10 l=1.9n
 xl2p c2p g2p vss ind_q10 l=1n
 xl2n c2n g2n vss ind_q10 l=1n
-xl3p vdd d2p vss ind_q10 l=1.9n
-xl3n vdd d2n vss ind_q10 l=1.9n
+xl3p vdd d2p vss ind_q10 l=1.45n
+xl3n vdd d2n vss ind_q10 l=1.45n
 
 * BIAS AND GAIN SWITCH
 xbias iref vg1 vg2 rd rd_sense vdd vss lna_bias

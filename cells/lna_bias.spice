@@ -26,15 +26,16 @@ xncab ncas ncas vss vss sg13_lv_nmos w=2u l=1u    $ lower diode of the stack
 xpcas vcas pd vdd vdd sg13_lv_pmos w=12.8u l=1u ng=2   $ one fifth of the PMOS diode, 10 uA
 
 * PMOS COPY INTO THE REPLICA
-* Six units for six replica units. Wide for 0.22 V of Vsd, and 1 um long so that the copies at 0.22 V
-* match the diode at 0.5 V.
+* Seven units into six replica units, so each replica finger and each core finger carries 58.3 uA.
+* Wide for 0.22 V of Vsd, and 1 um long so that the copies at 0.22 V match the diode at 0.5 V.
 xp0 pd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8    $ diode, 50 uA
-xp1a rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8     $ 6 x 50 uA into rd
+xp1a rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8     $ 7 x 50 uA into rd
 xp1b rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 xp1c rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 xp1d rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 xp1e rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 xp1f rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+xp1g rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 
 * REPLICA HALF-STACK, 6/58 OF ONE CORE HALF
 * Each unit is one finger of the core device, repeated so that each draws its own mismatch.
@@ -44,14 +45,14 @@ xm2rc rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
 xm2rd rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
 xm2re rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
 xm2rf rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
-xrl1 src2r d1r vss rppd w=4u l=0.77u b=0              $ 67 ohm, 58/6 x 6.9 ohm of L1
+xrl1 src2r d1r vss rppd w=20u l=0.75u b=0             $ 13.2 ohm, 58/6 x the 1.37 ohm DC resistance of L1
 xm1ra d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u    $ one M1 finger
 xm1rb d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
 xm1rc d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
 xm1rd d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
 xm1re d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
 xm1rf d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
-xrls s1r vss vss rppd w=4u l=0.72u b=0                $ 64 ohm, 58/6 x 6.5 ohm of Ls
+xrls s1r vss vss rppd w=20u l=0.69u b=0               $ 12.5 ohm, 58/6 x the 1.30 ohm DC resistance of Ls
 
 * TAP 0.22 V BELOW VDD
 xrtap vdd tap vss rppd w=0.5u l=43u b=0              $ 22 kohm at 10 uA

@@ -76,12 +76,15 @@ def test_noise_temperature_from_the_environment(monkeypatch):
 
 # SPARAM POST
 
-def write_sparam(folder, state, gain, reflection):
-    # Balanced network: Sdd21 = 2 * gain, Sdd11 = Sdd22 = reflection at every point, no reverse path
+def write_sparam(folder, state, gain, reflection, output_reflection=None):
+    # Balanced network: Sdd21 = 2 * gain, Sdd11 = reflection, Sdd22 = output_reflection (default: reflection)
+    # at every point, no reverse path
     frequency = np.linspace(1e9, 20e9, 761)
     s = np.zeros((761, 4, 4), dtype=complex)
+    if output_reflection is None:
+        output_reflection = reflection
     for port in range(4):
-        s[:, port, port] = reflection
+        s[:, port, port] = reflection if port < 2 else output_reflection
     s[:, 2, 0] = s[:, 3, 1] = gain
     s[:, 3, 0] = s[:, 2, 1] = -gain
     vectors = {"frequency": frequency.astype(complex)}
@@ -107,6 +110,34 @@ def test_sparam_worse_match_in_the_high_state(tmp_path):
     write_sparam(tmp_path, "high", 2.5, 0.3)
     write_sparam(tmp_path, "low", 1.0, 0.2)
     assert sparam_post.measure(tmp_path)["s11_worst_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-9)
+
+
+def test_sparam_output_match_by_hand(tmp_path):
+    write_sparam(tmp_path, "high", 2.5, 0.1, output_reflection=0.1)  # Sdd22 = 0.1, -20 dB
+    write_sparam(tmp_path, "low", 1.0, 0.1, output_reflection=0.4)   # Sdd22 = 0.4, -7.96 dB
+
+    figures = sparam_post.measure(tmp_path)
+    assert figures["s22_high_db"] == pytest.approx(-20.0, abs=1e-9)
+    assert figures["s22_low_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-9)
+    assert figures["s11_worst_db"] == pytest.approx(-20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("worse", ["high", "low"])
+def test_sparam_worse_output_match_in_either_state(tmp_path, worse):
+    better = "low" if worse == "high" else "high"
+    write_sparam(tmp_path, worse, 2.5, 0.1, output_reflection=0.35)
+    write_sparam(tmp_path, better, 1.0, 0.1, output_reflection=0.15)
+
+    figures = sparam_post.measure(tmp_path)
+    assert figures["s22_worst_db"] == pytest.approx(20 * math.log10(0.35), abs=1e-9)
+    assert figures[f"s22_{worse}_db"] == pytest.approx(20 * math.log10(0.35), abs=1e-9)
+    assert figures[f"s22_{better}_db"] == pytest.approx(20 * math.log10(0.15), abs=1e-9)
+
+
+def test_sparam_output_match_outside_the_band_is_ignored(tmp_path):
+    write_sparam(tmp_path, "high", 2.5, 0.1, output_reflection=np.where(np.linspace(1e9, 20e9, 761) > 10e9, 0.9, 0.2))
+    write_sparam(tmp_path, "low", 1.0, 0.1, output_reflection=0.2)
+    assert sparam_post.measure(tmp_path)["s22_high_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-9)
 
 
 def test_sparam_missing_state(tmp_path):
