@@ -13,9 +13,11 @@ HALF = """
 * {title}
 xcin{h} in{h} cin{h} cap_cmim w=20u l=20u           $ 0.6 pF DC block, absorbed by Lg
 xrb1{h} vg1 g1{h} vss rppd w=0.5u l=40u b=0       $ 21 kohm gate feed, well above the 50-ohm match
+* M1, W1 = 232 um in 29 two-finger instances
 {m1}
 xc2{h} d1{h} c2{h} cap_cmim w=18u l=18u             $ interstage coupling, 0.49 pF
 xrb2{h} vg2 g2{h} vss rppd w=0.5u l=40u b=0       $ M2 gate feed from VG2
+* M2, W1/2 in 29 two-finger instances, gate straight on L2
 {m2}
 xcout{h} d2{h} out{h} cap_cmim w=17u l=17u          $ 0.44 pF series arm of the output L-match
 """
@@ -38,8 +40,8 @@ xcn2n d2p g2n cap_cmim w=5.6u l=5.6u
 
 
 def fingers(name, drain, gate, source, width, count):
-    # rfmode=1 brings the kit's gate resistance, substrate network and NQS effects. The kit adds its gate
-    # resistance offset once a finger, so the device is written as repeated two-finger instances.
+    # The kit adds its RF-mode gate resistance offset once a finger, so a many-finger instance reads
+    # kilohms. Two-finger instances keep it to a few ohms for the whole device.
     return "\n".join(f"x{name}_{index:02d} {drain} {gate} {source} vss sg13_lv_nmos w={width}u l=0.13u ng=2 rfmode=1"
                      for index in range(1, count + 1))
 
