@@ -33,6 +33,7 @@ xdut rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zer
 + trk_low trk_low_b share share_b cmp_clk cmp_q vdd vddd 0 lna_rf
 
 .save v(xdut.xamp.d1p) v(xdut.xamp.s1p) v(xdut.xamp.src2p) v(xdut.xamp.d2p) v(xdut.xamp.d1n) v(xdut.xamp.s1n) v(xdut.xamp.src2n) v(xdut.xamp.d2n)
+* Vdsat comes from the first two-finger instance of each device, which draws its own mismatch.
 .save @n.xdut.xamp.xcore.xm1p_01.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm1n_01.nsg13_lv_nmos[vdss]
 .save @n.xdut.xamp.xcore.xm2p_01.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm2n_01.nsg13_lv_nmos[vdss]
 
