@@ -10,17 +10,17 @@ iref vdd iref 50u
 riref vdd iref 1meg
 
 * CONTROLS
-* Gain falls at 80 ns. The holds track, so det_out carries all three hold capacitors.
-vgain gain 0 dc {vddd} pulse({vddd} 0 80n 100p 100p 1 2)
+* Gain falls at 55 ns. The holds track, so det_hold carries all three hold capacitors.
+vgain gain 0 dc {vddd} pulse({vddd} 0 55n 100p 100p 1 2)
 rgain gain gain_hi 1k
 xrest trk_zero trk_zero_b trk_high trk_high_b trk_low trk_low_b share share_b cmp_clk vddd 0 holds_tracking
 
 * RF SOURCE
 * -25 dBm available from a 100-ohm differential source is 50.3 mV peak of open-circuit EMF,
 * so each 50-ohm side carries 25.1 mV in antiphase and the matched input sees 25.1 mV differential.
-* The tone starts at 40 ns on a zero crossing.
-vrfp ep 0 dc 0 ac 1 sin(0 25.1m 5.775g 40n)
-vrfn en 0 dc 0 ac 1 180 sin(0 -25.1m 5.775g 40n)
+* The tone starts at 10 ns on a zero crossing.
+vrfp ep 0 dc 0 ac 1 sin(0 25.1m 5.775g 10n)
+vrfn en 0 dc 0 ac 1 180 sin(0 -25.1m 5.775g 10n)
 rsp ep p1 50
 rsn en p2 50
 xbw1 p1 rf_inp bondwire
@@ -36,13 +36,11 @@ xpad4 rf_outn vdd 0 rf_pad
 xmix1 rf_outp vdd 0 mixer_load
 xmix2 rf_outn vdd 0 mixer_load
 
-* TESTER DC METER ON THE DETECTOR PADS
+* TESTER DC CHANNELS ON THE DETECTOR PADS
 xpad5 det_out vdd 0 rf_pad
-cmo det_out 0 1p
-rmo det_out 0 1meg
+xtester1 det_out 0 tester_dc
 xpad6 det_ref vdd 0 rf_pad
-cmr det_ref 0 1p
-rmr det_ref 0 1meg
+xtester2 det_ref 0 tester_dc
 
 xdut rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zero_b trk_high trk_high_b
 + trk_low trk_low_b share share_b cmp_clk cmp_q vdd vddd 0 lna_rf
@@ -51,19 +49,24 @@ xdut rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zer
 set num_threads=1
 
 * TRANSIENT: RF OFF, HIGH GAIN, LOW GAIN
-save det_out det_ref @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] @n.xdut.xdet.xfn.nsg13_lv_nmos[ids]
+* The run starts from the operating point, so V0 is read early. Each RF phase is 45 ns
+* because the pad follows the hold node through its driver.
+save det_out det_ref xdut.det_hold @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] @n.xdut.xdet.xfn.nsg13_lv_nmos[ids]
 + @n.xdut.xdet.xfr.nsg13_lv_nmos[ids] @n.xdut.xdet.xbp0.nsg13_lv_pmos[ids]
 + @n.xdut.xdet.xbp1.nsg13_lv_pmos[ids] @n.xdut.xdet.xbp2.nsg13_lv_pmos[ids]
-tran 8p 120n 0 8p
+tran 8p 100n 0 8p
 rusage time
-meas tran v0 avg v(det_out) from=35n to=40n
-meas tran vh avg v(det_out) from=75n to=80n
-meas tran vl avg v(det_out) from=115n to=120n
-meas tran vref avg v(det_ref) from=35n to=40n
+meas tran v0 avg v(det_out) from=5n to=10n
+meas tran vh avg v(det_out) from=50n to=55n
+meas tran vl avg v(det_out) from=95n to=100n
+meas tran vref avg v(det_ref) from=5n to=10n
+meas tran hold_v0 avg v(xdut.det_hold) from=5n to=10n
+meas tran hold_vh avg v(xdut.det_hold) from=50n to=55n
+meas tran hold_vl avg v(xdut.det_hold) from=95n to=100n
 let supply = @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] + @n.xdut.xdet.xfn.nsg13_lv_nmos[ids]
 + + @n.xdut.xdet.xfr.nsg13_lv_nmos[ids] + abs(@n.xdut.xdet.xbp0.nsg13_lv_pmos[ids])
 + + abs(@n.xdut.xdet.xbp1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xdet.xbp2.nsg13_lv_pmos[ids])
-meas tran idet avg supply from=35n to=40n
+meas tran idet avg supply from=5n to=10n
 let level_high = (vh - v0)*1000
 let level_low = (vl - v0)*1000
 let level_high_ref = (vh - vref)*1000
@@ -75,6 +78,8 @@ set level_high = "$&level_high"
 set level_low = "$&level_low"
 set level_high_ref = "$&level_high_ref"
 set level_low_ref = "$&level_low_ref"
+let hold_step = 10*log10((hold_vh - hold_v0)/(hold_vl - hold_v0))
+set hold_step = "$&hold_step"
 echo "high_level_mv = $&level_high"
 echo "low_level_mv = $&level_low"
 echo "ref_offset_mv = $&ref_offset"
@@ -96,9 +101,12 @@ let s21_step = $gain_high - gain[1]
 * Levels go as the square of the amplitude, so the read step is 10 log of their ratio.
 let read_step = 10*log10($level_high/$level_low)
 let step_error = abs(read_step - s21_step)
+echo "s21_high_db = $gain_high"
 echo "s21_step_db = $&s21_step"
 echo "read_step_db = $&read_step"
 echo "step_error_db = $&step_error"
+let hold_step_error = $hold_step - s21_step
+echo "hold_step_error_db = $&hold_step_error"
 if $level_low_ref > 0
   let step_vs_ref = 10*log10($level_high_ref/$level_low_ref) - s21_step
   echo "step_vs_ref_db = $&step_vs_ref"

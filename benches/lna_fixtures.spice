@@ -41,3 +41,10 @@ rsh share vss 1k
 rshb vddd share_b 1k
 rclk cmp_clk vss 1k
 .ends holds_tracking
+
+* TESTER DC CHANNEL
+* A tester's DC channel on a test pad, cable and pin electronics together.
+.subckt tester_dc pin vss
+ctester pin vss 50p
+rtester pin vss 1meg
+.ends tester_dc

@@ -43,11 +43,9 @@ xmix2 rf_outn vdd_fix 0 mixer_load
 cpass test_pass 0 1p
 cdone test_done 0 1p
 xpad5 det_out vdd_fix 0 rf_pad
-cmeter1 det_out 0 1p
-rmeter1 det_out 0 1meg
+xtester1 det_out 0 tester_dc
 xpad6 det_ref vdd_fix 0 rf_pad
-cmeter2 det_ref 0 1p
-rmeter2 det_ref 0 1meg
+xtester2 det_ref 0 tester_dc
 
 xdut rf_inp rf_inn rf_outp rf_outn gain_high test_en strobe rst_n test_pass test_done
 + det_out det_ref iref vdd vddd 0 itabi_lna

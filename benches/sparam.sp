@@ -29,6 +29,10 @@ xpad4 rf_outn vdd 0 rf_pad
 xmix1 rf_outp vdd 0 mixer_load
 xmix2 rf_outn vdd 0 mixer_load
 
+* TESTER DC CHANNELS ON THE DETECTOR PADS
+xtester1 det_out 0 tester_dc
+xtester2 det_ref 0 tester_dc
+
 xdut rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zero_b trk_high trk_high_b
 + trk_low trk_low_b share share_b cmp_clk cmp_q vdd vddd 0 lna_rf
 

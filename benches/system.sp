@@ -79,11 +79,9 @@ xmix2 rf_outn vdd 0 mixer_load
 cpass test_pass 0 1p
 cdone test_done 0 1p
 xpad5 det_out vdd 0 rf_pad
-cmeter1 det_out 0 1p
-rmeter1 det_out 0 1meg
+xtester1 det_out 0 tester_dc
 xpad6 det_ref vdd 0 rf_pad
-cmeter2 det_ref 0 1p
-rmeter2 det_ref 0 1meg
+xtester2 det_ref 0 tester_dc
 
 xdut rf_inp rf_inn rf_outp rf_outn gain_high test_en strobe rst_n test_pass test_done
 + det_out det_ref iref vdd vddd 0 itabi_lna
@@ -99,7 +97,7 @@ set num_threads=1
 * are bounded by tmax alone.
 set xtrtol=7
 option method=trap
-save v(test_pass) v(test_done) v(det_out) v(xdut.xrf.cmp_p) v(xdut.xrf.cmp_n) v(vddd)
+save v(test_pass) v(test_done) v(xdut.xrf.det_hold) v(xdut.xrf.cmp_p) v(xdut.xrf.cmp_n) v(vddd)
 tran 10p 690n 0 500p
 rusage time tranpoints accept rejected
 
@@ -131,14 +129,17 @@ let margin_no_rf_mv = (cp_no_rf - cn_no_rf) * 1000
 let margin_equal_mv = (cp_equal - cn_equal) * 1000
 
 * DETECTOR LEVELS
-meas tran v0_good avg v(det_out) from=56n to=59n
-meas tran vh_good avg v(det_out) from=96n to=99n
-meas tran vl_good avg v(det_out) from=136n to=139n
-meas tran vh_equal avg v(det_out) from=576n to=579n
-meas tran vl_equal avg v(det_out) from=616n to=619n
-meas tran v0_equal avg v(det_out) from=536n to=539n
+* Read on the hold node, which the self-test samples. decision_good_mv is the held difference
+* (VH + V0)/2 - VL that the comparator's skew must stay below.
+meas tran v0_good avg v(xdut.xrf.det_hold) from=56n to=59n
+meas tran vh_good avg v(xdut.xrf.det_hold) from=96n to=99n
+meas tran vl_good avg v(xdut.xrf.det_hold) from=136n to=139n
+meas tran vh_equal avg v(xdut.xrf.det_hold) from=576n to=579n
+meas tran vl_equal avg v(xdut.xrf.det_hold) from=616n to=619n
+meas tran v0_equal avg v(xdut.xrf.det_hold) from=536n to=539n
 let high_good_mv = (vh_good - v0_good) * 1000
 let low_good_mv = (vl_good - v0_good) * 1000
+let decision_good_mv = high_good_mv / 2 - low_good_mv
 let high_equal_mv = (vh_equal - v0_equal) * 1000
 let low_equal_mv = (vl_equal - v0_equal) * 1000
 
@@ -150,6 +151,7 @@ echo "margin_no_rf_mv = $&margin_no_rf_mv"
 echo "margin_equal_mv = $&margin_equal_mv"
 echo "high_good_mv = $&high_good_mv"
 echo "low_good_mv = $&low_good_mv"
+echo "decision_good_mv = $&decision_good_mv"
 echo "high_equal_mv = $&high_equal_mv"
 echo "low_equal_mv = $&low_equal_mv"
 echo "selftest_pass = $&selftest_pass"
