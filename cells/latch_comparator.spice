@@ -1,11 +1,13 @@
 .subckt latch_comparator cmp_p cmp_n cmp_clk cmp_q vdd vss
 
 * FAIL SKEW
-* cmp_clk kicks both held inputs up as the comparator fires, cmp_n through 3.6 fF
-* more than cmp_p, so equal held levels decide fail. The skew is set by a MIM
-* ratio and vdd, about 1.9 mV at every corner.
+* cmp_clk kicks both held inputs up as the comparator fires, cmp_n through about
+* 1.5 fF more than cmp_p, so equal held levels decide fail. The skew follows vddd,
+* 0.65 mV at ff, 85 C and 1.08 V and 0.78 mV at tt, about three offset sigmas. It
+* is kept that small because at ff and 85 C a good part's held difference is
+* only 3 mV.
 xkickp cmp_clk cmp_p cap_cmim w=3u l=2.2u
-xkickn cmp_clk cmp_n cap_cmim w=3u l=3u
+xkickn cmp_clk cmp_n cap_cmim w=3u l=2.52u
 
 * CLOCK PHASES
 * On the rising edge the preamplifier tail and drain resets switch first, the
