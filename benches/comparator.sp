@@ -11,13 +11,13 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * DETECTOR OUTPUT
-* A Thevenin model of the detector follower and the tester's meter. The tone
-* comes on at strobe 2 and the gain drops just after strobe 3.
+* A Thevenin model of the detector follower and its hold node, whose pad has its
+* own driver. The tone comes on at strobe 2 and the gain drops just after strobe 3.
 vdet det_source 0 pwl(0 {base} {t2+1n} {base} {t2+2n} {base+high_step}
 + {t3+0.5n} {base+high_step} {t3+1.5n} {base+low_step})
 rdet det_source det_out 5k
-cdet det_out 0 2p
-cwdet det_out 0 40f
+cdet det_out 0 1.2p
+cwdet det_out 0 20f
 
 * SEQUENCER OUTPUTS
 vzero zero_in 0 pwl(0 {vddd} {t2} {vddd} {t2+80p} 0)

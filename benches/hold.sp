@@ -14,8 +14,8 @@ vddd vddd 0 {vddd}
 vdet det_source 0 pwl(0 {base} {t2+1n} {base} {t2+2n} {base+high_step}
 + {t3+0.5n} {base+high_step} {t3+1.5n} {base+low_step})
 rdet det_source det_out 5k
-cdet det_out 0 2p
-cwdet det_out 0 40f
+cdet det_out 0 1.2p
+cwdet det_out 0 20f
 
 * SEQUENCER OUTPUTS
 * cmp_clk stays low, so the comparator inputs keep their reset-state load.
