@@ -42,7 +42,7 @@ xcb vb vss cap_cmim w=26u l=26u               $ 1 pF on the stack's 5 kohm
 * Each pad gets a PMOS super source follower that settles 50 pF within 25 ns. The pad sits
 * one PMOS Vgs (0.28 to 0.51 V) above the driver's input, and the tester reads every level
 * against V0 of the same pin, so the shift and the driver's offset cancel.
-xdi drive_x det_hold det_out det_out sg13_lv_pmos w=40u l=0.13u ng=8   $ own well on the pad
+xdi drive_x det_hold det_out vdd sg13_lv_pmos w=40u l=0.13u ng=8   $ well on vdd, so the pad carries no well
 xdo det_out drive_x vss vss sg13_lv_nmos w=32u l=0.13u ng=8     $ shunt, Vgs near lift's, keeps xdi saturated at ff and 85 C
 xdsa drive_x iref vss vss sg13_lv_nmos w=2u l=1u                 $ 20 uA through xdi
 xdsb drive_x iref vss vss sg13_lv_nmos w=2u l=1u
@@ -53,7 +53,7 @@ xdpd det_out pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 xdpe det_out pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 xdpf det_out pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
-xri replica_x replica det_ref det_ref sg13_lv_pmos w=20u l=0.13u ng=4  $ half of det_out's driver
+xri replica_x replica det_ref vdd sg13_lv_pmos w=20u l=0.13u ng=4  $ half of det_out's driver
 xro det_ref replica_x vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 xrs replica_x iref vss vss sg13_lv_nmos w=2u l=1u
 xrpa det_ref pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
