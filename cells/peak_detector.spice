@@ -40,7 +40,7 @@ xcb vb vss cap_cmim w=26u l=26u               $ 1 pF on the stack's 5 kohm
 * PAD DRIVERS
 * A tester channel puts tens of picofarads on the pad, which must never load the hold node.
 * Each pad gets a PMOS super source follower that settles 50 pF within 25 ns. The pad sits
-* one PMOS Vgs (0.28 to 0.51 V) above the driver's input, and the tester reads every level
+* one PMOS Vgs (0.36 to 0.54 V) above the driver's input, and the tester reads every level
 * against V0 of the same pin, so the shift and the driver's offset cancel.
 xdi drive_x det_hold det_out vdd sg13_lv_pmos w=40u l=0.13u ng=8   $ well on vdd, so the pad carries no well
 xdo det_out drive_x vss vss sg13_lv_nmos w=32u l=0.13u ng=8     $ shunt, Vgs near lift's, keeps xdi saturated at ff and 85 C
