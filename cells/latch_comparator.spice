@@ -2,8 +2,8 @@
 
 * FAIL SKEW
 * cmp_clk kicks both held inputs up as the comparator fires, cmp_n through about
-* 1.5 fF more than cmp_p, so equal held levels decide fail. The skew follows vddd,
-* 0.65 mV at ff, 85 C and 1.08 V and 0.78 mV at tt, about three offset sigmas. It
+* 1.5 fF more than cmp_p, so equal held levels decide fail. The skew follows the
+* clock swing, which is vdd, 0.65 mV at ff, 85 C and 1.08 V and 0.8 mV at tt, about three offset sigmas. It
 * is kept that small because at ff and 85 C a good part's held difference is
 * only 3 mV.
 xkickp cmp_clk cmp_p cap_cmim w=3u l=2.2u
