@@ -55,8 +55,13 @@ def binding_rows(crossing: str) -> set[str]:
 
 
 def write_config(name, process, vdd, vddd, temp, passives) -> Path:
-    lines = [
-        'include = "signoff/lna.toml"',
+    # A copy of lna.toml without its faults and without the rows that carry their own `at`, which
+    # signoff sim would otherwise run at every crossing too (the system bench four times over).
+    blocks = re.split(r"\n(?=\[\[)", LOCKED.read_text())
+    kept = [block for block in blocks
+            if not block.startswith("[[fault]]")
+            and not (block.startswith("[[spec]]") and re.search(r"^at = ", block, re.MULTILINE))]
+    lines = [] if name in LOCKED_CORNERS else [
         "",
         "[[corner]]",
         f'name = "{name}"',
@@ -64,11 +69,12 @@ def write_config(name, process, vdd, vddd, temp, passives) -> Path:
         f"vdd = {vdd}",
         f"temp = {temp}",
     ]
-    if passives:
+    if passives and lines:
         lines += [f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"']
-    lines.append(f"params = {{vddd = {vddd}}}")
+    if lines:
+        lines.append(f"params = {{vddd = {vddd}}}")
     path = BUILD / f"crossing_{name}.toml"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(kept).rstrip("\n") + "\n" + "\n".join(lines) + "\n")
     return path
 
 
@@ -167,7 +173,7 @@ def main() -> int:
     chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing[0] in arguments.only]
     jobs = []
     for name, process, vdd, vddd, temp, passives, _ in chosen:
-        config = LOCKED if name in LOCKED_CORNERS else write_config(name, process, vdd, vddd, temp, passives)
+        config = write_config(name, process, vdd, vddd, temp, passives)
         jobs += [(config, name, bench) for bench in BENCHES if not arguments.benches or bench in arguments.benches]
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

@@ -130,6 +130,93 @@ Second review
      - Can fail good parts
      - A PMOS input pair of 256 um2 a side with a preamplifier ahead of the latch. The decision
        voltage at the comparator input in the system bench is 4.0 to 6.4 mV over the corners and
-       the mismatch samples of the whole CI run, against a skew near 2 mV.
+       the mismatch samples of the whole CI run, against a skew near 2 mV then (0.8 mV after F5).
      - own rows function_mismatch_ss_hot (4 samples at ss_hot) and comparator_skew_mismatch
        (8 samples at tt, the skew must stay towards fail)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by running its benches at the corners and at the crossings of the
+specified ranges, and by hand calculation for F9. The figures of the failing cases come from those
+runs, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Low-gain NF 5.6 to 5.7 dB at ff and 85 C (1.08 and 1.32 V) and 5.2 dB at ss and 85 C with
+       bcs passives, where the low-gain S21 fell to about 4 dB.
+     - Blocks nf at a crossing
+     - The core on the RF model with more first-stage gain and current; the step at ff and 85 C fell
+       from 9.5 to 8.6 dB. NF there is now 4.65 to 4.70 dB, and 4.62 dB at ss, 85 C, bcs.
+     - own row nf_fast_hot (ff_cold at 85 C, 1.08 and 1.32 V); the ss, bcs, 85 C case in
+       doc/crossings.rst
+   * - F2
+     - With vdd at 1.08 V and vddd at 1.32 V the system transient never started, and no crossing
+       from vddd to vdd was level-shifted.
+     - Blocks function with the supplies apart
+     - A shifter on vdd in the gain-switch driver, logic_level_shift on cmp_clk and cmp_q, the
+       comparator clock driver on vdd, and a defined operating point (F3).
+     - own rows function_vddd_high and function_vdd_high; every bench at both splits in
+       doc/crossings.rst
+   * - F3
+     - sparam, noise and headroom reached their operating point only through the transient fallback
+       at ss_cold, system at tt, and power failed at ss with bcs passives at -20 C.
+     - AC, S-parameter and noise runs linearised at an unchecked state
+     - Holds asserted high by the sequencer, so outputs still low before d_cosim's first event leave
+       them tracking; a start-up branch in the bias; the comparator's output latch cleared by
+       clock_b while cmp_clk is low.
+     - ngspice's log of every bench at the four corners and the crossings (doc/crossings.rst,
+       operating point column); the bias bench prints startup_us, and core_current holds at every
+       corner after a start from VG1 at 0
+   * - F4
+     - Differential S22 -2.3 to -4.3 dB in the high-gain state.
+     - Loses power gain
+     - L3 1.45 nH, C_out 0.44 pF, 55 ohm switch arms. High-gain S22 is now -11 to -19 dB. The
+       low-gain S22 is still short of -7 dB at tt and ff_cold (see below).
+     - own rows s22_high and s22_low; s22_low is on signoff/pending
+   * - F5
+     - At ff and 85 C the good part's held difference was 2.5 mV against a 1.9 mV fail skew, and no
+       mismatch row ran there.
+     - Can fail good parts
+     - Skew cut to 0.8 mV at tt (0.65 mV at ff, 85 C, 1.08 V), and the detector levels raised 14 % by
+       0.29 pF coupling capacitors. The decision voltage at ff, 85 C, 1.08 V is 2.8 to 3.1 mV over
+       8 samples.
+     - own row function_mismatch_ff_hot (8 samples at ff_cold with 85 C and 1.08 V), with
+       comparator_dead_path and comparator_skew_mismatch
+   * - F6
+     - M1 and M2 on the plain MOS model. In RF mode the first cut reads 11.07 dB of S21 and 4.52 and
+       5.94 dB of NF at tt.
+     - Blocks nf, and s21_high after extraction
+     - 29 two-finger RF-mode instances a device, M2 gate resistors and L1 shunt resistors removed,
+       17 % more current, matched output.
+     - s21_high, nf, s11, gain_step and stability at every corner; the noise budget in the design
+       notes
+   * - F7
+     - det_out was both the hold node and a test pad. With 30 pF of tester the step error was
+       2.86 dB at tt and 3.01 dB at ff_cold, and the benches loaded the pad with 1 pF.
+     - Blocks detector_step
+     - A PMOS super source follower drives each pad from the internal hold node, and every bench
+       loads det_out and det_ref with 50 pF and 1 Mohm (tester_dc).
+     - detector_step at every corner and detector_step_mismatch, read on the pads
+   * - F8
+     - Headroom at ss_cold over 8 mismatch samples 151 to 174 mV, so about one part in fourteen
+       falls under 150 mV.
+     - Can fail headroom
+     - The inductors' DC resistance of their own (F9) gives M1 the voltage that L1 and Ls dropped.
+     - own row headroom_mismatch (8 samples at ss_cold)
+   * - F9
+     - ind_q10's DC resistance was its RF loss, so the replica copied 67 and 64 ohm where a spiral
+       has a few ohms, and silicon would run about 17 % more current.
+     - Core current off in silicon
+     - ind_q10 has a DC resistance of its own (0.72 ohm/nH) beside an RF loss branch for Q = 10, and
+       the replica copies the DC value.
+     - core_current and core_current_mismatch; the bias bench prints the core current with the DC
+       estimate halved and doubled

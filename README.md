@@ -3,8 +3,8 @@
 itabi-lna is a differential, gain-controlled LNA macro for the 5.725 to 5.825 GHz WLAN band in IHP
 SG13G2. Each half stacks two common-source sg13_lv_nmos stages on one current (current reuse): an
 inductively degenerated first stage and, above it behind an inductive interstage match, a second stage
-of half its width with its source bypassed. A replica-mirror bias sets the core current from a 50 uA
-reference, a PMOS shunt between the second-stage drains gives two gain states without drawing current,
+of half its width with its source bypassed. Both run on the kit's RF device model as repeated
+two-finger instances. A replica-mirror bias sets the core current from a 50 uA reference, a PMOS shunt between the second-stage drains gives two gain states without drawing current,
 and a source-follower peak detector with a self-test sequencer checks the gain step on the tester.
 The macro runs from 1.08 to 1.32 V and from -20 to 85 C, with 100-ohm differential ports.
 
@@ -16,12 +16,12 @@ The macro runs from 1.08 to 1.32 V and from -20 to 85 C, with 100-ohm differenti
    VG2 -Rb2-- M2 (W1/2)    |                       lna_bias: iref 50 uA -> PMOS copy ->
    L2 -C2--+   |           +-- lna_switch (PMOS + rppd)     6/58 replica half-stack,
            |  src2 ===== C_byp to the other half            OTA holds the replica drain
-           |  L1 || R                                       0.22 V below vdd
+           |  L1                                            0.22 V below vdd
            +-- |                                                 |
 rf_inp -C_in- Lg - M1 (W1) <- Rb1 <-------------------------- VG1
                     |
-                   Ls            rf_outp/n -> peak_detector -> det_out, det_ref
-                    |                          -> track_hold (V0, VH, VL, 2:1 share)
+                   Ls            rf_outp/n -> peak_detector -> hold node -> pad drivers -> det_out, det_ref
+                    |                          hold node -> track_hold (V0, VH, VL, 2:1 share)
                    vss                         -> latch_comparator -> cmp_q
                                  lna_selftest (SystemVerilog) <- strobe, rst_n, test_en, gain_high
 ```
@@ -29,8 +29,9 @@ rf_inp -C_in- Lg - M1 (W1) <- Rb1 <-------------------------- VG1
 ## Results
 
 The table below is typed out by `doc/results_table.py` from `build/signoff/lna` of one whole
-`.ci/run` on a clean clone, with the circuits, benches and limits committed here. Every figure comes from the schematic: the cells are
-hand-written SPICE, the inductors are the lumped `ind_q10` model, and no layout is drawn yet. A row
+`.ci/run` on a clean clone, with the circuits, benches and limits committed here. Every figure comes
+from the schematic: the cells are hand-written SPICE (the core's repeated device lines are typed out
+by `cells/lna_core.py`), the inductors are the lumped `ind_q10` model, and no layout is drawn yet. A row
 marked met holds at every corner it names; the figure shown is the one at tt, or at the row's own
 corner, or the worst mismatch sample. The hold_droop and comparator_skew_mismatch figures are in mV.
 
@@ -72,11 +73,10 @@ The worst corners of the same run: S21 14.0 dB at ff_cold, NF 4.41 dB at ss_hot 
 detector step error 0.094 dB at tt, core current error 3.8 % at ff_cold. The sign-off ends SIGNOFF
 OPEN, because the rows marked pending are on `signoff/pending` with the parts not built yet.
 
-Some benches reach their operating point only through ngspice's transient fallback (ss_cold for the
-RF benches, tt for the whole macro), and signoff prints a note for each. We have not yet found which
-node needs it. The bias loop's dead operating point and the comparator's bistable output latch are
-the likely causes, and the start-up transient of the bias bench shows that the loop leaves the dead
-state on its own.
+Every bench reaches a true DC operating point at the four corners and at the crossings, as ngspice's
+logs of the run above and of `make crossings` show (no transient fallback). Most of them get there
+by gmin stepping. The bias has a start-up branch, the comparator's output latch is cleared while its
+clock is low, and the sequencer's idle outputs leave the holds tracking (doc/design_notes.rst).
 
 ## Ports
 
@@ -89,16 +89,17 @@ state on its own.
 | strobe | in | vddd | tester strobe, each rising edge advances the self-test |
 | rst_n | in | vddd | asynchronous self-test reset, active low |
 | test_pass, test_done | out | vddd | latched self-test result, sequence complete |
-| det_out, det_ref | out | analog | detector level and its no-signal replica, to test pads |
+| det_out, det_ref | out | analog | detector level and its no-signal replica, each through its own pad driver one PMOS Vgs above the hold node, to test pads rated for a tester channel of 50 pF and 1 Mohm (every bench loads both so) |
 | iref | in | analog | 50 uA reference current sunk by the macro |
-| vdd, vddd, vss | supply | | 1.08 to 1.32 V analog and logic supplies, ground |
+| vdd, vddd, vss | supply | | 1.08 to 1.32 V analog and logic supplies, each anywhere in that range whatever the other, ground |
 
 ## Using it
 
 `signoff` is the sign-off tool that this project needs; it is installed on the machine and not part
 of the project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The set-up needs
 the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and Python 3 with the packages in
-`requirements.txt`.
+`requirements.txt` (ngspice's raw files are read through spicelib's RawRead, and S-parameters are
+reduced with scikit-rf).
 
 | Command | What it does |
 |---|---|
@@ -106,6 +107,7 @@ the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and Python 3 wi
 | `make test` | builds, runs pytest, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the project uses (a Python venv with `requirements.txt`) and runs `make test` |
 | `signoff sim signoff/lna.toml BENCH --corner tt` | one bench at one corner, while designing |
+| `make crossings` | outside CI: each block's shortest bench and the system bench at the crossings of the specified ranges, written to `doc/crossings.rst` |
 
 ## Benches
 
@@ -146,7 +148,7 @@ The tester pulses strobe every 40 ns and gates its -25 dBm tone at 5.775 GHz. Th
 
 | Strobe | Phase | Gain | Holds | Tester |
 |---|---|---|---|---|
-| reset | IDLE | gain_high | all three track det_out | RF off |
+| reset | IDLE | gain_high | all three track the detector's hold node | RF off |
 | 1 | ZERO | high | all track | RF off |
 | 2 | HIGH | high | V0 held | turns the tone on |
 | 3 | LOW | low | VH held | tone on |
@@ -164,10 +166,10 @@ Slow DC readings of det_out are therefore taken outside the sequence, with test_
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block; `lna_amp`, `lna_rf` and `itabi_lna` are the levels above the leaf cells |
+| `cells/` | one SPICE subcircuit a block, hand-written except `lna_core.spice`, which `cells/lna_core.py` types out; `lna_amp`, `lna_rf` and `itabi_lna` are the levels above the leaf cells |
 | `rtl/lna_selftest.sv` | the self-test sequencer |
-| `benches/` | ngspice decks, fixtures and the two post scripts |
+| `benches/` | ngspice decks, fixtures, the two post scripts and `crossings.py` (`make crossings`) |
 | `lna_meas/` | raw-file reader, mixed-mode reduction, mu, band picks and noise figure |
 | `tests/` | pytest cases for the measurement code and the kit check; `tests/faults/` holds the planted faults |
-| `signoff/` | `lna.toml`, the copied limits and `pending` |
-| `doc/` | design review, design notes and the results-table script |
+| `signoff/` | `lna.toml`, the copied limits (the macro's and the three cells' to be drawn) and `pending` |
+| `doc/` | design review, design notes, the crossings record and the results-table script |
