@@ -16,7 +16,7 @@ xl3n vdd d2n vss ind_q10 l=1.45n
 
 * BIAS AND GAIN SWITCH
 xbias iref vg1 vg2 rd rd_sense vdd vss lna_bias
-xswitch d2p d2n gain_hi vddd vdd vss lna_switch
+xswitch d2p d2n rf_outp rf_outn gain_hi vddd vdd vss lna_switch
 
 * WIRE LOADS
 * Estimates at about 0.2 fF/um for Metal3 to Metal5 over substrate, with the route length in brackets.
