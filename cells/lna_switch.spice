@@ -16,6 +16,10 @@ xmrp d2p gate ycp vdd sg13_lv_pmos w=40u l=0.13u ng=16   $ small, as its off cap
 xcrp ycp outp cap_cmim w=20u l=20u
 xmrn d2n gate ycn vdd sg13_lv_pmos w=40u l=0.13u ng=16
 xcrn ycn outn cap_cmim w=20u l=20u
+* Hold each cap's inner node at the drain level while its PMOS is off. Left floating, it stops the
+* operating point from converging and the whole-macro transient starts from a dead core.
+xrhp d2p ycp vss rppd w=0.5u l=40u b=0        $ 21 kohm, far above the off PMOS reactance
+xrhn d2n ycn vss rppd w=0.5u l=40u b=0
 
 * DRIVER ON VDDD
 xpi nb gain_hi vddd vddd sg13_lv_pmos w=1u l=0.13u
