@@ -155,7 +155,7 @@ runs, on the schematic.
        bcs passives, where the low-gain S21 fell to about 4 dB.
      - Blocks nf at a crossing
      - The core on the RF model with more first-stage gain and current; the step at ff and 85 C fell
-       from 9.5 to 8.6 dB. NF there is now 4.65 to 4.70 dB, and 4.62 dB at ss, 85 C, bcs.
+       from 9.5 to 7.8 dB. NF there is now 4.54 to 4.69 dB.
      - own row nf_fast_hot (ff_cold at 85 C, 1.08 and 1.32 V); the ss, bcs, 85 C case in
        doc/crossings.rst
    * - F2
@@ -179,9 +179,10 @@ runs, on the schematic.
    * - F4
      - Differential S22 -2.3 to -4.3 dB in the high-gain state.
      - Loses power gain
-     - L3 1.45 nH, C_out 0.44 pF, 55 ohm switch arms. High-gain S22 is now -11 to -19 dB. The
-       low-gain S22 is still short of -7 dB at tt and ff_cold (see below).
-     - own rows s22_high and s22_low; s22_low is on signoff/pending
+     - L3 1.45 nH and C_out 0.44 pF for the high-gain state. For the low-gain state, whose shunt
+       leaves the drain below 50 ohm, a PMOS-switched 0.6 pF beside each C_out re-matches the
+       output, with 67 ohm arms. S22 is now -11.6 to -16.7 dB (high) and -10.1 to -11.4 dB (low).
+     - own rows s22_high and s22_low
    * - F5
      - At ff and 85 C the good part's held difference was 2.5 mV against a 1.9 mV fail skew, and no
        mismatch row ran there.
