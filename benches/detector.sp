@@ -50,12 +50,10 @@ set num_threads=1
 
 * TRANSIENT: RF OFF, HIGH GAIN, LOW GAIN
 * The run starts from the operating point, so V0 is read early. Each RF phase is 45 ns
-* because the pad follows the hold node through its driver. KLU solves the RF-mode core
-* faster than the default sparse solver.
+* because the pad follows the hold node through its driver.
 save det_out det_ref xdut.det_hold @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] @n.xdut.xdet.xfn.nsg13_lv_nmos[ids]
 + @n.xdut.xdet.xfr.nsg13_lv_nmos[ids] @n.xdut.xdet.xbp0.nsg13_lv_pmos[ids]
 + @n.xdut.xdet.xbp1.nsg13_lv_pmos[ids] @n.xdut.xdet.xbp2.nsg13_lv_pmos[ids]
-option klu
 tran 8p 100n 0 8p
 rusage time
 meas tran v0 avg v(det_out) from=5n to=10n

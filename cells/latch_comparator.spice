@@ -2,12 +2,11 @@
 
 * FAIL SKEW
 * cmp_clk kicks both held inputs up as the comparator fires, cmp_n through about
-* 1.5 fF more than cmp_p, so equal held levels decide fail. The skew follows the
-* clock swing, which is vdd, 0.65 mV at ff, 85 C and 1.08 V and 0.8 mV at tt, about three offset sigmas. It
-* is kept that small because at ff and 85 C a good part's held difference is
-* only 3 mV.
+* 2.7 fF more than cmp_p, so equal held levels decide fail. The skew is 1.5 mV at
+* tt and 1.6 mV at ff, 85 C and 1.08 V, about six offset sigmas, and sits near the
+* middle of a good part's 3.3 mV held difference there.
 xkickp cmp_clk cmp_p cap_cmim w=3u l=2.2u
-xkickn cmp_clk cmp_n cap_cmim w=3u l=2.52u
+xkickn cmp_clk cmp_n cap_cmim w=3u l=2.8u
 
 * CLOCK PHASES
 * On the rising edge the preamplifier tail and drain resets switch first, the

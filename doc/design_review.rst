@@ -130,7 +130,7 @@ Second review
      - Can fail good parts
      - A PMOS input pair of 256 um2 a side with a preamplifier ahead of the latch. The decision
        voltage at the comparator input in the system bench is 4.0 to 6.4 mV over the corners and
-       the mismatch samples of the whole CI run, against a skew near 2 mV then (0.8 mV after F5).
+       the mismatch samples of the whole CI run, against a skew near 2 mV then (1.5 mV after F5).
      - own rows function_mismatch_ss_hot (4 samples at ss_hot) and comparator_skew_mismatch
        (8 samples at tt, the skew must stay towards fail)
 
@@ -187,9 +187,8 @@ runs, on the schematic.
      - At ff and 85 C the good part's held difference was 2.5 mV against a 1.9 mV fail skew, and no
        mismatch row ran there.
      - Can fail good parts
-     - Skew cut to 0.8 mV at tt (0.65 mV at ff, 85 C, 1.08 V), and the detector levels raised 14 % by
-       0.29 pF coupling capacitors. The decision voltage at ff, 85 C, 1.08 V is 2.8 to 3.1 mV over
-       8 samples.
+     - Detector levels raised 14 % by 0.29 pF coupling capacitors, and the skew set near the middle
+       of the held difference at ff, 85 C, 1.08 V (1.6 mV against 3.2 to 3.4 mV).
      - own row function_mismatch_ff_hot (8 samples at ff_cold with 85 C and 1.08 V), with
        comparator_dead_path and comparator_skew_mismatch
    * - F6

@@ -4,9 +4,11 @@ itabi-lna is a differential, gain-controlled LNA macro for the 5.725 to 5.825 GH
 SG13G2. Each half stacks two common-source sg13_lv_nmos stages on one current (current reuse): an
 inductively degenerated first stage and, above it behind an inductive interstage match, a second stage
 of half its width with its source bypassed. Both run on the kit's RF device model as repeated
-two-finger instances. A replica-mirror bias sets the core current from a 50 uA reference, a PMOS shunt between the second-stage drains gives two gain states without drawing current,
-and a source-follower peak detector with a self-test sequencer checks the gain step on the tester.
-The macro runs from 1.08 to 1.32 V and from -20 to 85 C, with 100-ohm differential ports.
+two-finger instances. A replica-mirror bias sets the core current from a 50 uA reference, a PMOS
+shunt between the second-stage drains, with a switched re-match of the output, gives two gain states
+without drawing current, and a source-follower peak detector with a self-test sequencer checks the
+gain step on the tester. The macro runs from 1.08 to 1.32 V and from -20 to 85 C, with 100-ohm
+differential ports.
 
 ```
               vdd                                          vdd
@@ -14,7 +16,7 @@ The macro runs from 1.08 to 1.32 V and from -20 to 85 C, with 100-ohm differenti
               L3                                       VG2 = vdd (filtered)
                +-- C_out --+-- rf_outp                      |
    VG2 -Rb2-- M2 (W1/2)    |                       lna_bias: iref 50 uA -> PMOS copy ->
-   L2 -C2--+   |           +-- lna_switch (PMOS + rppd)     6/58 replica half-stack,
+   L2 -C2--+   |           +-- lna_switch (shunt, re-match) 6/58 replica half-stack,
            |  src2 ===== C_byp to the other half            OTA holds the replica drain
            |  L1                                            0.22 V below vdd
            +-- |                                                 |
