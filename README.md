@@ -39,17 +39,17 @@ corner, or the worst mismatch sample. The hold_droop and comparator_skew_mismatc
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| s21_high | >= 10 dB | 14.84 | met | schematic, tt; judged at every corner |
-| nf | <= 5 dB | 4.253 | met | schematic, tt; judged at every corner |
-| nf_typical | <= 3.5 dB | 4.253 | stretch, not met | schematic, tt; judged at tt |
-| s11 | <= -7 dB | -18.07 | met | schematic, tt; judged at every corner |
-| gain_step | >= 6 dB | 8.27 | met | schematic, tt; judged at every corner |
-| stability | >= 1 | 1.008 | met | schematic, tt; judged at every corner |
-| bias_stability | >= 45 deg | 85.56 | met | schematic, tt; judged at every corner |
-| detector_step | <= 1.5 dB | 0.09383 | met | schematic, tt; judged at every corner |
-| detector_step_mismatch | <= 1.5 dB | 0.1073 | met | schematic, tt sample 6; judged at tt, 8 mismatch samples |
-| headroom | >= 150 mV | 165.1 | met | schematic, ss_cold; judged at ss_cold |
-| power | <= 10 mW | 7.601 | met | schematic, tt; judged at tt |
+| s21_high | >= 10 dB | 14.91 | met | schematic, tt; judged at every corner |
+| nf | <= 5 dB | 3.895 | met | schematic, tt; judged at every corner |
+| nf_typical | <= 3.5 dB | 3.895 | stretch, not met | schematic, tt; judged at tt |
+| s11 | <= -7 dB | -16.9 | met | schematic, tt; judged at every corner |
+| gain_step | >= 6 dB | 7.428 | met | schematic, tt; judged at every corner |
+| stability | >= 1 | 1.016 | met | schematic, tt; judged at every corner |
+| bias_stability | >= 45 deg | 85.94 | met | schematic, tt; judged at every corner |
+| detector_step | <= 1.5 dB | 0.34 | met | schematic, tt; judged at every corner |
+| detector_step_mismatch | <= 1.5 dB | 0.3477 | met | schematic, tt sample 2; judged at tt, 8 mismatch samples |
+| headroom | >= 150 mV | 177.5 | met | schematic, ss_cold; judged at ss_cold |
+| power | <= 10 mW | 8.913 | met | schematic, tt; judged at tt |
 | function_typical | >= 1 | 1 | met | schematic, tt; judged at tt |
 | function | >= 1 | 1 | met | schematic, tt; judged at every corner |
 | function_mismatch | >= 1 | 1 | met | schematic, tt sample 1; judged at tt, 4 mismatch samples |
@@ -61,19 +61,32 @@ corner, or the worst mismatch sample. The hold_droop and comparator_skew_mismatc
 | flow_violations | <= 0 | - | pending | not built |
 | flow_setup_slack | >= 0 ns | - | pending | not built |
 | flow_hold_slack | >= 0 ns | - | pending | not built |
-| core_current | <= 10 % | 2.485 | met | schematic, tt; judged at every corner |
-| core_current_mismatch | <= 10 % | 8.684 | met | schematic, tt sample 4; judged at tt, 8 mismatch samples |
+| core_current | <= 10 % | 2.729 | met | schematic, tt; judged at every corner |
+| core_current_mismatch | <= 10 % | 6.569 | met | schematic, tt sample 3; judged at tt, 8 mismatch samples |
 | logic_drivers | <= 0 | 0 | met | schematic, tt; judged at tt |
 | function_mismatch_ss_hot | >= 1 | 1 | met | schematic, ss_hot sample 1; judged at ss_hot, 4 mismatch samples |
 | comparator_dead_path | <= 0 | 0 | met | schematic, tt; judged at every corner |
 | comparator_small_step | >= 1 | 1 | met | schematic, tt; judged at every corner |
-| comparator_skew_mismatch | >= 0 | 1.685 | met | schematic, tt sample 8; judged at tt, 8 mismatch samples |
-| hold_droop | <= 0.5 | 0.1826 | met | schematic, ff_cold temp=85; judged at ff_cold |
+| comparator_skew_mismatch | >= 0 | 1.206 | met | schematic, tt sample 8; judged at tt, 8 mismatch samples |
+| hold_droop | <= 0.5 | 0.19 | met | schematic, ff_cold temp=85; judged at ff_cold |
+| function_vddd_high | >= 1 | 1 | met | schematic, tt vdd=1.08 vddd=1.32; judged at tt |
+| function_vdd_high | >= 1 | 1 | met | schematic, tt vdd=1.32 vddd=1.08; judged at tt |
+| s22_high | <= -10 dB | -14.84 | met | schematic, tt; judged at every corner |
+| s22_low | <= -7 dB | -10.61 | met | schematic, tt; judged at every corner |
+| headroom_mismatch | >= 150 mV | 166.9 | met | schematic, ss_cold sample 4; judged at ss_cold, 8 mismatch samples |
+| nf_fast_hot | <= 5 dB | 4.693 | met | schematic, ff_cold temp=85 vdd=1.08; judged at ff_cold |
+| function_mismatch_ff_hot | >= 1 | 1 | met | schematic, ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
 
-The worst corners of the same run: S21 14.0 dB at ff_cold, NF 4.41 dB at ss_hot (low gain), S11
--14.7 dB at ss_hot, gain step 7.1 dB at ss_hot, mu 1.007 at ss_cold, phase margin 82 deg at ff_cold,
-detector step error 0.094 dB at tt, core current error 3.8 % at ff_cold. The sign-off ends SIGNOFF
-OPEN, because the rows marked pending are on `signoff/pending` with the parts not built yet.
+The worst corners of the same run: S21 14.6 dB at ss_hot, NF 4.54 dB at ss_hot (low gain), S11
+-13.5 dB at ff_cold, gain step 7.1 dB at ss_hot, mu 1.016, S22 -11.6 dB (high gain, ss_cold) and
+-10.1 dB (low gain, ff_cold), phase margin 83 deg at ff_cold, detector step error 0.34 dB at tt, core
+current error 4.6 % at ss_cold. At ff and 85 C the NF is 4.69 dB at 1.08 V and 4.54 dB at 1.32 V. The
+sign-off ends SIGNOFF OPEN, because the rows marked pending are on `signoff/pending` with the parts not
+built yet. The crossings of the specified ranges beyond the four corners are in `doc/crossings.rst`,
+from `make crossings` on the same schematic: every row that binds there is met, and every bench finds
+a DC operating point. The comparator, detector and system benches there were run after the last
+change (the comparator's skew capacitor and the detector bench's solver). The other benches' runs are
+from the commit before, whose cells differ from these only in that capacitor.
 
 Every bench reaches a true DC operating point at the four corners and at the crossings, as ngspice's
 logs of the run above and of `make crossings` show (no transient fallback). Most of them get there
@@ -115,24 +128,29 @@ reduced with scikit-rf).
 
 Every bench is a plain ngspice deck in `benches/`. Inputs come from 50-ohm sources per side through
 the bondwire and pad models of `benches/lna_fixtures.spice`, outputs carry their pads, a mixer-like
-load and 50 ohm, and iref comes from a 50 uA source with 1 Mohm beside it. Wall times are from single
-runs at tt with `signoff sim` on an idle machine, except detector and system, whose analysis times are
-from their logs in the `.ci/run` above (eight runs in parallel there).
+load and 50 ohm, det_out and det_ref each carry a tester DC channel (50 pF and 1 Mohm), and iref comes
+from a 50 uA source with 1 Mohm beside it. Wall times are from single runs at tt with `signoff sim` on
+an idle machine, except detector and system, whose analysis times are from their logs in the `.ci/run`
+above (eight runs in parallel there).
 
-| Bench | Analysis | Figures | Wall time at tt | Accepted points |
-|---|---|---|---|---|
-| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min | 1.9 s | 761 per state |
-| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 1.5 s | 5 per state |
-| headroom | 2 us transient, high gain | vds_margin_mv | 1.5 s | 408 |
-| bias | start-up transient from a vdd ramp with VG1 at 0, then two AC runs through a Tian probe at the OTA input | phase_margin_deg, core_current_error_pct | 2.8 s | 3189 |
-| power | 400 ns idle transient, high gain, test_en low | supply_mw | 10 s | 563 |
-| detector | 120 ns transient (RF off, high gain, low gain at -25 dBm), then .ac in both states | step_error_db, high_level_mv | 51 s analysis | 23557 |
-| system | 690 ns transient of the whole macro with lna_selftest in d_cosim, three tester sequences | selftest_pass | 105 s analysis | 28938 |
-| logic_smoke | lna_logic alone, two sequences | logic_errors | 16 s | 23944 |
-| comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 2 pF detector model | skew_mv, decision checks | 14 s (analysis) | |
-| hold | the holds over a 1 us strobe period | droop_mv | 4.5 s (analysis) | |
+| Bench | Analysis | Figures | Time at tt |
+|---|---|---|---|
+| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 7 s |
+| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 4 s |
+| headroom | 2 us transient, high gain | vds_margin_mv | 5 s |
+| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 57 s |
+| power | 400 ns idle transient, high gain, test_en low | supply_mw | 8 s |
+| detector | 100 ns transient (RF off, then high and low gain at -25 dBm for 45 ns each), then .ac in both states | step_error_db, high_level_mv, hold_step_error_db | 376 s analysis |
+| system | 690 ns transient of the whole macro with lna_selftest in d_cosim, three tester sequences | selftest_pass, decision_good_mv | 431 s analysis |
+| logic_smoke | lna_logic alone, two sequences | logic_errors | 20 s |
+| comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 13 s |
+| hold | the holds over a 1 us strobe period | droop_mv | 4 s |
 
-The whole `signoff run` took about 6.5 minutes on 8 cores, of which 1.7 minutes were the two planted faults.
+The whole `.ci/run` took 38.5 minutes on 8 cores, with `make crossings` running beside it on three of
+them. Its `signoff run` took 33 minutes for the rows and 5 minutes for the two planted faults. The
+whole-macro transient takes about four times as long as with the first cut's plain-model core (431 s
+of analysis at tt against 105 s), and the system bench runs 23 times (four corners, 16 mismatch
+samples, the two supply splits and a fault), so CI is above its 30-minute aim.
 
 We checked that the kit's rppd makes thermal noise in .noise: `tests/test_kit_noise.py` runs
 `tests/cases/rppd_noise.sp` and finds the noise of a 20 kohm rppd within 2 % of sqrt(4kTR) at 27 C, so
