@@ -92,8 +92,8 @@ ac lin 3 5.725g 5.825g
 let gain = db(v(rf_outp) - v(rf_outn))
 let gain_high = gain[1]
 set gain_high = "$&gain_high"
-* Where ngspice finds the operating point by its transient fallback (ss_cold), it
-* takes the pulse's first value, so the pulse goes low as well.
+* An operating point from ngspice's transient fallback would take the pulse's first
+* value, so the pulse goes low as well.
 alter vgain dc=0
 alter @vgain[pulse] = [ 0 0 55n 100p 100p 1 2 ]
 ac lin 3 5.725g 5.825g
