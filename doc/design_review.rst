@@ -139,7 +139,9 @@ Review of the first cut
 
 The landed first cut was reviewed by running its benches at the corners and at the crossings of the
 specified ranges, and by hand calculation for F9. The figures of the failing cases come from those
-runs, on the schematic.
+runs, on the schematic. The figures of the fixes come from the whole ``.ci/run`` named in the
+README, or where that run prints none, from ``signoff sim`` runs of the named bench, also on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +213,8 @@ runs, on the schematic.
        falls under 150 mV.
      - Can fail headroom
      - The inductors' DC resistance of their own (F9) gives M1 the voltage that L1 and Ls dropped.
-     - own row headroom_mismatch (8 samples at ss_cold)
+     - own row headroom_mismatch (8 samples at ss_cold, margin against the largest Vdsat of the 29
+       instances of each device)
    * - F9
      - ind_q10's DC resistance was its RF loss, so the replica copied 67 and 64 ohm where a spiral
        has a few ohms, and silicon would run about 17 % more current.
