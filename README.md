@@ -73,7 +73,7 @@ corner, or the worst mismatch sample. The hold_droop and comparator_skew_mismatc
 | function_vdd_high | >= 1 | 1 | met | schematic, tt vdd=1.32 vddd=1.08; judged at tt |
 | s22_high | <= -10 dB | -14.84 | met | schematic, tt; judged at every corner |
 | s22_low | <= -7 dB | -10.61 | met | schematic, tt; judged at every corner |
-| headroom_mismatch | >= 150 mV | 166.9 | met | schematic, ss_cold sample 4; judged at ss_cold, 8 mismatch samples |
+| headroom_mismatch | >= 150 mV | 162.7 | met | schematic, ss_cold sample 4; judged at ss_cold, 8 mismatch samples |
 | nf_fast_hot | <= 5 dB | 4.693 | met | schematic, ff_cold temp=85 vdd=1.08; judged at ff_cold |
 | function_mismatch_ff_hot | >= 1 | 1 | met | schematic, ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
 
@@ -146,11 +146,10 @@ above (eight runs in parallel there).
 | comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 13 s |
 | hold | the holds over a 1 us strobe period | droop_mv | 4 s |
 
-The whole `.ci/run` took 38.5 minutes on 8 cores, with `make crossings` running beside it on three of
-them. Its `signoff run` took 33 minutes for the rows and 5 minutes for the two planted faults. The
-whole-macro transient takes about four times as long as with the first cut's plain-model core (431 s
-of analysis at tt against 105 s), and the system bench runs 23 times (four corners, 16 mismatch
-samples, the two supply splits and a fault), so CI is above its 30-minute aim.
+The whole `.ci/run` took 28 minutes on 8 cores (an earlier run with `make crossings` beside it took
+38.5). The whole-macro transient takes about four times as long as with the first cut's plain-model
+core (431 s of analysis at tt against 105 s), and the system bench runs 23 times (four corners, 16
+mismatch samples, the two supply splits and a fault), so this bench sets CI's time.
 
 We checked that the kit's rppd makes thermal noise in .noise: `tests/test_kit_noise.py` runs
 `tests/cases/rppd_noise.sp` and finds the noise of a 20 kohm rppd within 2 % of sqrt(4kTR) at 27 C, so
