@@ -1,10 +1,11 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test sim crossings clean
+.PHONY: all rtl layout test sim crossings clean
 
 all: rtl
 
@@ -15,6 +16,16 @@ rtl: build/lna_selftest.vvp
 build/lna_selftest.vvp: rtl/lna_selftest.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# DRAWN CELLS
+# Each script places the kit's PCells through KLayout's own Python, which holds the pya module.
+DRAWN := lna_core lna_bias lna_switch
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) $< $@
 
 # CI
 # pytest exits non-zero when it collects no test, so an empty suite fails here.

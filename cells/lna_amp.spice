@@ -1,3 +1,7 @@
+.include lna_core.spice
+.include lna_bias.spice
+.include lna_switch.spice
+
 .subckt lna_amp rf_inp rf_inn rf_outp rf_outn gain_hi iref rd rd_sense vdd vddd vss
 
 * CORE AND ITS TEN INDUCTORS

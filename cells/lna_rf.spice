@@ -1,4 +1,7 @@
 .include lna_amp.spice
+.include peak_detector.spice
+.include track_hold.spice
+.include latch_comparator.spice
 
 .subckt lna_rf rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zero_b
 + trk_high trk_high_b trk_low trk_low_b share share_b cmp_clk cmp_q vdd vddd vss
