@@ -57,3 +57,37 @@ def test_binding_rows_from_the_configuration():
     assert "nf_typical" not in hot          # stretch
     assert "power" not in hot               # held at tt alone
     assert "headroom" in cold and "headroom" not in hot
+
+
+# RECORD WITH ONE SECTION A VIEW
+
+RECORD = {"crossing": "ss_cold", "bench": "hold", "status": "0", "figures": {},
+          "rows": [("hold_droop", "met")], "missed": [], "operating_point": "DC"}
+
+
+def record(value):
+    return dict(RECORD, figures={"droop_mv": value})
+
+
+@pytest.mark.parametrize("first, second", [("Schematic", "Extracted cells (lna_core)"),
+                                           ("Extracted cells (lna_core)", "Schematic")])
+def test_a_run_keeps_the_other_section(tmp_path, first, second):
+    path = tmp_path / "crossings.rst"
+    crossings.write_record([record("1.5")], first, path)
+    crossings.write_record([record("2.5")], second, path)
+    crossings.write_record([record("3.5")], second, path)
+    text = path.read_text()
+    found = crossings.sections(text)
+
+    assert sorted(found) == ["Extracted cells (lna_core)", "Schematic"]
+    assert "droop_mv = 1.5" in found[first] and "droop_mv = 3.5" in found[second]
+    assert "2.5" not in text
+    assert text.index("Schematic\n---") < text.index("Extracted cells (lna_core)\n---")
+
+
+def test_record_without_sections_keeps_only_the_new_one(tmp_path):
+    path = tmp_path / "crossings.rst"
+    path.write_text("Crossings\n=========\n\nno table here\n")
+    crossings.write_record([record("1.5")], "Schematic", path)
+    assert list(crossings.sections(path.read_text())) == ["Schematic"]
+    assert "no table here" not in path.read_text()
