@@ -17,7 +17,7 @@ def main(run: Path) -> None:
     values = {}
     with open(run / "spec" / "values.csv", newline="") as handle:
         for row in csv.DictReader(handle):
-            values.setdefault(row["row"], {})[row["where"]] = (row["value"], row["unit"])
+            values.setdefault(row["row"], {})[row["where"]] = (row["value"], row["unit"], row["netlist"])
 
     pending = Path("signoff/pending").read_text().splitlines()
     pending_rows = {line.split()[0].split(":")[-1] for line in pending if line.startswith("lna:spec:")}
@@ -54,7 +54,8 @@ def main(run: Path) -> None:
         judged = ", ".join(spec.get("corners", ["tt"] if "samples" in spec else ["every corner"]))
         if "samples" in spec:
             judged += f", {spec['samples']} mismatch samples"
-        run_name = f"schematic, {corner}; judged at {judged}" if corner else "not built"
+        # signoff says for each figure whether the netlist was the schematic or had drawn cells extracted
+        run_name = f"{where[corner][2]}, {corner}; judged at {judged}" if corner else "not built"
         print(f"| {name} | {limit} | {figure} | {verdict} | {run_name} |")
 
 
