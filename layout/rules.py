@@ -46,6 +46,7 @@ class Finding:
     worst: float | None      # tie distance (largest) or spacing (smallest), um; None when nothing to measure
     limit: float
     violations: list         # (x, y, value) of each violation, um
+    empty: str = ""          # why there was nothing to measure
 
     @property
     def passed(self):
@@ -85,7 +86,7 @@ def tie_distance(layout, top):
     nplus = (activ - psd) - nwell
     ties = (activ & psd) - nwell
     if nplus.is_empty():
-        return Finding("LU.b", None, TIE_DISTANCE, [])
+        return Finding("LU.b", None, TIE_DISTANCE, [], "no N+ diffusion outside an n-well")
     if ties.is_empty():
         box = nplus.bbox()
         return Finding("LU.b", float("inf"), TIE_DISTANCE, [(box.center().x * dbu, box.center().y * dbu, float("inf"))])
@@ -142,7 +143,7 @@ def wide_spacing(layout, top, rule):
     half = int(round(rule.width / 2 / dbu))
     wide = metal.sized(-half).sized(half) & metal
     if wide.is_empty():
-        return Finding(rule.name, None, rule.space, [])
+        return Finding(rule.name, None, rule.space, [], f"no {rule.layer} line wider than {rule.width:g} um")
 
     reach = int(round((rule.space + SEARCH_MARGIN) / dbu))
     run = int(round(rule.run / dbu)) + 1
@@ -159,7 +160,8 @@ def wide_spacing(layout, top, rule):
             center = pair.bbox().center()
             violations.append((center.x * dbu, center.y * dbu, space))
     violations = sorted(violations, key=lambda item: item[2])[:20]
-    return Finding(rule.name, worst, rule.space, violations)
+    reach_text = f"no metal within {rule.space + SEARCH_MARGIN:g} um of a wide line over a run above {rule.run:g} um"
+    return Finding(rule.name, worst, rule.space, violations, "" if worst is not None else reach_text)
 
 
 def runs_along(edge, wide_edges):
@@ -180,7 +182,7 @@ def report(name, findings):
     lines = []
     for finding in findings:
         if finding.worst is None:
-            lines.append(f"{name} {finding.rule}: nothing to measure")
+            lines.append(f"{name} {finding.rule}: {finding.empty}")
             continue
         kind = "largest tie distance" if finding.rule == "LU.b" else "smallest space"
         bound = "at most" if finding.rule == "LU.b" else "at least"
