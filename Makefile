@@ -5,9 +5,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test sim crossings clean
+.PHONY: all rtl layout layout-rules test sim crossings clean
 
-all: rtl
+all: rtl layout
 
 # SEQUENCER FOR D_COSIM
 # ngspice loads the compiled design through its own ivlng VPI module, so a plain vvp file is enough.
@@ -27,13 +27,19 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) $< $@
 
+# The kit's LU.b and wide-metal spacing rules, measured by our own script on each drawn cell
+layout-rules: layout
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
 # CI
 # pytest exits non-zero when it collects no test, so an empty suite fails here.
+# A layout rule violation fails the target after the sign-off runs, so that their reports are still made.
 test: all
 	$(PYTHON) -m pytest
 	@echo "Pending rows:"
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; $(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds) || status=1; \
+	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
