@@ -95,6 +95,17 @@ class Side:
             self.cuts(CUT_OF[layer], u1, y1, u2, y2)
 
 
+def drain(side, u, base, length):
+    """Drain strip widened for a via column, carried up to the strap on a Metal2 strip of its own."""
+    vias = math.floor((length - 0.64) / 0.48) + 1
+    side.box("Metal1", u + 0.535, base, u + 0.785, base + length)
+    side.box("Metal2", u + 0.535, base + 0.2, u + 0.785, base + 0.01 + vias * 0.48)
+    for row in range(vias):
+        y = base + 0.25 + row * 0.48
+        side.box("Via1", u + 0.565, y, u + 0.755, y + 0.19)
+        side.box("Via2", u + 0.565, y, u + 0.755, y + 0.19)
+
+
 def m1_row(side):
     """M1 fingers with gate heads below, drain strap over the fingers, source bus above."""
     base = M1_BASE
@@ -104,10 +115,7 @@ def m1_row(side):
         side.box("GatPoly", u + 0.34, base - 0.6, u + 0.98, base - 0.18)
         side.box("Cont", u + 0.58, base - 0.46, u + 0.74, base - 0.3)
         side.box("Via1", u + 0.565, base - 0.475, u + 0.755, base - 0.285)
-        side.box("Metal1", u + 0.535, base, u + 0.785, base + 4.0)
-        for row in range(8):
-            y = base + 0.25 + row * 0.48
-            side.box("Via1", u + 0.565, y, u + 0.755, y + 0.19)
+        drain(side, u, base, 4.0)
         for strip in (0.07, 1.09):
             side.box("Metal1", u + strip, base + 4.0, u + strip + 0.16, base + 4.3)
 
@@ -116,10 +124,8 @@ def m1_row(side):
     side.box("Metal2", 21.7, base - 1.2, ROW_END - 0.34, base - 0.235)
 
     # DRAIN AND SOURCE STRAPS
-    # 3.5 mA at ff_cold: the drain strap's Metal2 and Metal3 carry 14 mA, the source bus 10 mA.
-    side.box("Metal2", 22.9, base + 0.2, RISER[1], base + 3.85)
-    side.box("Metal3", 22.9, base + 0.2, RISER[1], base + 3.85)
-    side.cuts("Via2", ROW_START, base + 0.2, ROW_END, base + 3.85)
+    # 3.5 mA at ff_cold: the drain strap's Metal3 and Metal4 carry 14 mA, the source bus 10 mA.
+    side.stack("Metal3", "Metal4", 22.9, base + 0.2, RISER[1], base + 3.85)
     side.stack("Metal1", "Metal3", ROW_START, base + 4.3, RISER[1], base + 6.3)
 
 
@@ -132,10 +138,7 @@ def m2_row(side):
         side.box("GatPoly", u + 0.34, base + 2.18, u + 0.98, base + 2.6)
         side.box("Cont", u + 0.58, base + 2.3, u + 0.74, base + 2.46)
         side.box("Via1", u + 0.565, base + 2.285, u + 0.755, base + 2.475)
-        side.box("Metal1", u + 0.535, base, u + 0.785, base + 2.0)
-        for row in range(3):
-            y = base + 0.25 + row * 0.48
-            side.box("Via1", u + 0.565, y, u + 0.755, y + 0.19)
+        drain(side, u, base, 2.0)
         for strip in (0.07, 1.09):
             side.box("Metal1", u + strip, base - 0.3, u + strip + 0.16, base)
 
@@ -144,11 +147,9 @@ def m2_row(side):
     side.box("Metal2", 21.7, base + 2.235, ROW_END - 0.34, base + 3.2)
 
     # DRAIN STRAP AND SRC2 BUS
-    # The drain strap stays over the fingers, so that d2 sees no overlap with the src2 bus.
-    for layer in ("Metal2", "Metal3", "Metal4"):
-        side.box(layer, 22.9, base + 0.2, RISER[1], base + 1.64)
-    side.cuts("Via2", ROW_START, base + 0.2, ROW_END, base + 1.64)
-    side.cuts("Via3", ROW_START, base + 0.2, ROW_END, base + 1.64)
+    # The drain strap stays over the fingers, so that d2 sees no overlap with the src2 bus. Its
+    # Metal3 to Metal5 carry 8.6 mA.
+    side.stack("Metal3", "Metal5", 22.9, base + 0.2, RISER[1], base + 1.64)
     side.stack("Metal1", "Metal3", 22.4, base - 2.3, RISER[1], base - 0.3)
     side.stack("Metal3", "Metal5", 22.4, base - 2.3, 25.0, base - 0.3)
 
@@ -190,12 +191,12 @@ def half(side, cn1_gate, cn1_drain, cn2_gate, cn2_drain):
     side.box("Metal1", 0.0, M1_BASE + 6.98, ROW_START + 1.0, M1_BASE + 7.82)
 
     # EDGE PORTS
-    edge_port(side, "d1", "Metal3", M1_BASE + 0.5)
+    edge_port(side, "d1", "Metal4", M1_BASE + 0.5)
     edge_port(side, "s1", "Metal3", M1_BASE + 4.5)
     edge_port(side, "src2", "Metal3", M1_BASE + 8.5)
-    side.box("Metal3", RISER[0] - 0.2, M2_BASE + 0.2, RISER[1], M1_BASE + 14.5)
-    side.box("Metal4", RISER[0] - 0.2, M2_BASE + 0.2, RISER[1], M1_BASE + 14.5)
-    edge_port(side, "d2", "Metal4", M1_BASE + 12.5)
+    for layer in ("Metal3", "Metal4", "Metal5"):
+        side.box(layer, RISER[0] - 0.2, M2_BASE + 0.2, RISER[1], M1_BASE + 14.5)
+    edge_port(side, "d2", "Metal5", M1_BASE + 12.5)
     side.box("Metal2", GATE_RISER[0], M1_BASE - 4.0, GATE_RISER[1], M1_BASE - 1.0)
     edge_port(side, "g1", "Metal2", M1_BASE - 4.0, GATE_RISER[0], 2.0)
     side.box("Metal2", GATE_RISER[0], M2_BASE + 3.0, GATE_RISER[1], M1_BASE + 18.5)
@@ -216,7 +217,7 @@ def half(side, cn1_gate, cn1_drain, cn2_gate, cn2_drain):
     c_2 = (28.6, M1_BASE - 6.2 - C_2)
     side.place("cmim", {"w": f"{C_2}u", "l": f"{C_2}u"}, *c_2)
     side.box("TopMetal1", 35.0, c_2[1] + C_2 - 1.0, 39.0, M1_BASE + 3.5)
-    side.stack("Metal3", "TopMetal1", 35.0, M1_BASE + 0.5, 39.0, M1_BASE + 3.5)
+    side.stack("Metal4", "TopMetal1", 35.0, M1_BASE + 0.5, 39.0, M1_BASE + 3.5)
     side.box("Metal5", 35.0, M1_BASE - 29.5, 39.0, c_2[1])
     side.stack("Metal5", "TopMetal2", 35.0, M1_BASE - 29.5, 39.0, M1_BASE - 27.5)
     side.box("TopMetal2", 35.0, BOTTOM, 39.0, M1_BASE - 27.5)
