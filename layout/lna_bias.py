@@ -145,21 +145,17 @@ def resistor(drawing, params, x, y, low, high, terminals):
 def main(path):
     drawing = Drawing("lna_bias")
     tracks = []
-    right = 0.0
 
     # REPLICA RESISTORS
-    # Ls and L1 copies, 58/6 times their DC resistance, each with its end bars strapped on Metal2.
-    for name, (params, low, high) in {"rls": ({"w": "20u", "l": "0.69u"}, "vss", "s1r"),
-                                      "rl1": ({"w": "20u", "l": "0.75u"}, "d1r", "src2r")}.items():
-        y = 1.0 if name == "rls" else 4.0
-        length = float(params["l"].rstrip("u"))
-        drawing.place("rppd", dict(params, b="0"), 0.0, y)
+    # Copies of Ls and L1 at 58/6 times their DC resistance. Both end bars carry the replica's
+    # 350 uA, so each is strapped on Metal2 through five vias.
+    for length, y, low, high in ((0.69, 1.0, "vss", "s1r"), (0.75, 4.0, "d1r", "src2r")):
+        drawing.place("rppd", {"w": "20u", "l": f"{length}u", "b": "0"}, 0.0, y)
         for net, yb in ((low, y - 0.28), (high, y + length + 0.28)):
             for xv in (1.0, 5.0, 10.0, 15.0, 19.0):
                 via(drawing, "Via1", xv, yb)
             tracks.append((net, yb, 1.0))
-        right = max(right, 20.0)
-    y0 = 8.0
+    right, y0 = 20.0, 8.0
 
     # ROWS, BOTTOM TO TOP
     copy = (P_COPY, "pd", "vdd", "rd")
@@ -196,7 +192,6 @@ def main(path):
         found, width, y0 = row(drawing, elements, y0, well)
         tracks += found
         right = max(right, width)
-    rows_top = y0
 
     # TRUNKS
     bank = right + 1.5
@@ -245,10 +240,10 @@ def main(path):
         points[net].append(y)
 
     # PORTS
-    # Supplies, reference and replica drain on the west edge, on Metal4 over the rows.
+    # Supplies, reference and replica drain on the west edge, on Metal4 over the rows. Their
+    # heights keep clear of the passive routes, which share Metal4 in the bank.
     west = -1.5
-    for i, net in enumerate(["vss", "vdd", "iref", "rd", "rd_sense"]):
-        y = (10.0, 20.0, 44.0, 52.0, 58.0)[i]
+    for net, y in (("vss", 10.0), ("vdd", 20.0), ("iref", 44.0), ("rd", 52.0), ("rd_sense", 58.0)):
         drawing.box("Metal4", west + 1.0, y - HALF, trunk[net] + VIA_END, y + HALF)
         drawing.port("Metal4", net, west, y - HALF, west + 1.0, y + HALF)
         via(drawing, "Via3", trunk[net], y)
