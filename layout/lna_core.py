@@ -95,13 +95,13 @@ class Side:
             self.cuts(CUT_OF[layer], u1, y1, u2, y2)
 
 
-def drain(side, u, base, length):
-    """Drain strip widened for a via column, carried up to the strap on a Metal2 strip of its own."""
-    vias = math.floor((length - 0.64) / 0.48) + 1
-    side.box("Metal1", u + 0.535, base, u + 0.785, base + length)
-    side.box("Metal2", u + 0.535, base + 0.2, u + 0.785, base + 0.01 + vias * 0.48)
+def drain(side, u, bottom, vias):
+    """Via column on the drain strip, widened only where the vias land, up to a Metal2 strip of its own."""
+    top = bottom + vias * 0.48 + 0.01
+    side.box("Metal1", u + 0.535, bottom, u + 0.785, top)
+    side.box("Metal2", u + 0.535, bottom, u + 0.785, top)
     for row in range(vias):
-        y = base + 0.25 + row * 0.48
+        y = bottom + 0.05 + row * 0.48
         side.box("Via1", u + 0.565, y, u + 0.755, y + 0.19)
         side.box("Via2", u + 0.565, y, u + 0.755, y + 0.19)
 
@@ -115,7 +115,7 @@ def m1_row(side):
         side.box("GatPoly", u + 0.34, base - 0.6, u + 0.98, base - 0.18)
         side.box("Cont", u + 0.58, base - 0.46, u + 0.74, base - 0.3)
         side.box("Via1", u + 0.565, base - 0.475, u + 0.755, base - 0.285)
-        drain(side, u, base, 4.0)
+        drain(side, u, base + 1.25, 3)
         for strip in (0.07, 1.09):
             side.box("Metal1", u + strip, base + 4.0, u + strip + 0.16, base + 4.3)
 
@@ -124,8 +124,10 @@ def m1_row(side):
     side.box("Metal2", 21.7, base - 1.2, ROW_END - 0.34, base - 0.235)
 
     # DRAIN AND SOURCE STRAPS
-    # 3.5 mA at ff_cold: the drain strap's Metal3 and Metal4 carry 14 mA, the source bus 10 mA.
-    side.stack("Metal3", "Metal4", 22.9, base + 0.2, RISER[1], base + 3.85)
+    # The drain strap covers only the middle of the fingers, because its coupling to the source
+    # strips below feeds d1 back into s1 and cost stability near 16 GHz. At 3.5 mA (ff_cold) its
+    # Metal3 to Metal5 carry 10 mA and the source bus 10 mA.
+    side.stack("Metal3", "Metal5", 22.9, base + 1.15, RISER[1], base + 2.85)
     side.stack("Metal1", "Metal3", ROW_START, base + 4.3, RISER[1], base + 6.3)
 
 
@@ -138,7 +140,7 @@ def m2_row(side):
         side.box("GatPoly", u + 0.34, base + 2.18, u + 0.98, base + 2.6)
         side.box("Cont", u + 0.58, base + 2.3, u + 0.74, base + 2.46)
         side.box("Via1", u + 0.565, base + 2.285, u + 0.755, base + 2.475)
-        drain(side, u, base, 2.0)
+        drain(side, u, base + 0.2, 3)
         for strip in (0.07, 1.09):
             side.box("Metal1", u + strip, base - 0.3, u + strip + 0.16, base)
 
@@ -191,7 +193,7 @@ def half(side, cn1_gate, cn1_drain, cn2_gate, cn2_drain):
     side.box("Metal1", 0.0, M1_BASE + 6.98, ROW_START + 1.0, M1_BASE + 7.82)
 
     # EDGE PORTS
-    edge_port(side, "d1", "Metal4", M1_BASE + 0.5)
+    edge_port(side, "d1", "Metal5", M1_BASE + 0.5)
     edge_port(side, "s1", "Metal3", M1_BASE + 4.5)
     edge_port(side, "src2", "Metal3", M1_BASE + 8.5)
     for layer in ("Metal3", "Metal4", "Metal5"):
@@ -216,8 +218,8 @@ def half(side, cn1_gate, cn1_drain, cn2_gate, cn2_drain):
     # Top plate straight up to the d1 strap, bottom plate down to the c2 pad.
     c_2 = (28.6, M1_BASE - 6.2 - C_2)
     side.place("cmim", {"w": f"{C_2}u", "l": f"{C_2}u"}, *c_2)
-    side.box("TopMetal1", 35.0, c_2[1] + C_2 - 1.0, 39.0, M1_BASE + 3.5)
-    side.stack("Metal4", "TopMetal1", 35.0, M1_BASE + 0.5, 39.0, M1_BASE + 3.5)
+    side.box("TopMetal1", 35.0, c_2[1] + C_2 - 1.0, 39.0, M1_BASE + 2.85)
+    side.stack("Metal5", "TopMetal1", 35.0, M1_BASE + 1.15, 39.0, M1_BASE + 2.85)
     side.box("Metal5", 35.0, M1_BASE - 29.5, 39.0, c_2[1])
     side.stack("Metal5", "TopMetal2", 35.0, M1_BASE - 29.5, 39.0, M1_BASE - 27.5)
     side.box("TopMetal2", 35.0, BOTTOM, 39.0, M1_BASE - 27.5)
@@ -238,7 +240,7 @@ def half(side, cn1_gate, cn1_drain, cn2_gate, cn2_drain):
     bias_resistor(side, RB2_Y, M1_BASE + 16.5)
 
     # NEUTRALISATION STUBS
-    neutralisation_stub(side, cn1_gate, cn1_drain, M1_BASE - 0.235, M1_BASE + 0.2, False)
+    neutralisation_stub(side, cn1_gate, cn1_drain, M1_BASE - 0.235, M1_BASE + 2.0, False)
     neutralisation_stub(side, cn2_gate, cn2_drain, M2_BASE + 2.235, M2_BASE + 0.2, True)
 
 
