@@ -36,18 +36,80 @@ xtester2 det_ref 0 tester_dc
 xdut rf_inp rf_inn rf_outp rf_outn gain_hi det_out det_ref iref trk_zero trk_zero_b trk_high trk_high_b
 + trk_low trk_low_b share share_b cmp_clk cmp_q vdd vddd 0 lna_rf
 
+* VDSAT PROBES
+* The drawn core's devices carry extractor names, so Vdsat is read from probes instead: one
+* single-finger device per core finger (58 for each of M1p, M1n, M2p, M2n), each driven by copies
+* of its device's gate, drain and source voltages so that it loads nothing. Each probe draws its
+* own mismatch, like each finger of the drawn core, so a sample's worst probe stands for its worst
+* finger; the probes' draws are not the core fingers' own.
+.subckt probe_pair d g s w=1u
+xa d g s 0 sg13_lv_nmos w={w} l=0.13u ng=1
+xb d g s 0 sg13_lv_nmos w={w} l=0.13u ng=1
+.ends probe_pair
+
+.subckt probe_bank d g s w=1u
+xf_01 d g s probe_pair w={w}
+xf_02 d g s probe_pair w={w}
+xf_03 d g s probe_pair w={w}
+xf_04 d g s probe_pair w={w}
+xf_05 d g s probe_pair w={w}
+xf_06 d g s probe_pair w={w}
+xf_07 d g s probe_pair w={w}
+xf_08 d g s probe_pair w={w}
+xf_09 d g s probe_pair w={w}
+xf_10 d g s probe_pair w={w}
+xf_11 d g s probe_pair w={w}
+xf_12 d g s probe_pair w={w}
+xf_13 d g s probe_pair w={w}
+xf_14 d g s probe_pair w={w}
+xf_15 d g s probe_pair w={w}
+xf_16 d g s probe_pair w={w}
+xf_17 d g s probe_pair w={w}
+xf_18 d g s probe_pair w={w}
+xf_19 d g s probe_pair w={w}
+xf_20 d g s probe_pair w={w}
+xf_21 d g s probe_pair w={w}
+xf_22 d g s probe_pair w={w}
+xf_23 d g s probe_pair w={w}
+xf_24 d g s probe_pair w={w}
+xf_25 d g s probe_pair w={w}
+xf_26 d g s probe_pair w={w}
+xf_27 d g s probe_pair w={w}
+xf_28 d g s probe_pair w={w}
+xf_29 d g s probe_pair w={w}
+.ends probe_bank
+
+
+em1p_d m1p_d 0 xdut.xamp.d1p 0 1
+em1p_g m1p_g 0 xdut.xamp.g1p 0 1
+em1p_s m1p_s 0 xdut.xamp.s1p 0 1
+xm1p m1p_d m1p_g m1p_s probe_bank w=4u     $ M1: 232 um in 58 fingers of 4 um
+em1n_d m1n_d 0 xdut.xamp.d1n 0 1
+em1n_g m1n_g 0 xdut.xamp.g1n 0 1
+em1n_s m1n_s 0 xdut.xamp.s1n 0 1
+xm1n m1n_d m1n_g m1n_s probe_bank w=4u     $ M1: 232 um in 58 fingers of 4 um
+em2p_d m2p_d 0 xdut.xamp.d2p 0 1
+em2p_g m2p_g 0 xdut.xamp.g2p 0 1
+em2p_s m2p_s 0 xdut.xamp.src2p 0 1
+xm2p m2p_d m2p_g m2p_s probe_bank w=2u     $ M2: 116 um in 58 fingers of 2 um
+em2n_d m2n_d 0 xdut.xamp.d2n 0 1
+em2n_g m2n_g 0 xdut.xamp.g2n 0 1
+em2n_s m2n_s 0 xdut.xamp.src2n 0 1
+xm2n m2n_d m2n_g m2n_s probe_bank w=2u     $ M2: 116 um in 58 fingers of 2 um
+
 .save v(xdut.xamp.d1p) v(xdut.xamp.s1p) v(xdut.xamp.src2p) v(xdut.xamp.d2p) v(xdut.xamp.d1n) v(xdut.xamp.s1n) v(xdut.xamp.src2n) v(xdut.xamp.d2n)
 
 .control
 set num_threads=1
 
-* VDSAT OF EVERY INSTANCE
-* Each two-finger instance draws its own mismatch, so each device's margin is read against the
-* largest Vdsat among its 29 instances, at the settled end of the run.
-set instances = ( _01 _02 _03 _04 _05 _06 _07 _08 _09 _10 _11 _12 _13 _14 _15 _16 _17 _18 _19 _20 _21 _22 _23 _24 _25 _26 _27 _28 _29 )
-foreach index $instances
-  save @n.xdut.xamp.xcore.xm1p{$index}.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm1n{$index}.nsg13_lv_nmos[vdss]
-  save @n.xdut.xamp.xcore.xm2p{$index}.nsg13_lv_nmos[vdss] @n.xdut.xamp.xcore.xm2n{$index}.nsg13_lv_nmos[vdss]
+* WORST VDSAT OF EACH DEVICE
+* Read at the settled end of the run, over its 58 probes.
+set fingers = ( _01 _02 _03 _04 _05 _06 _07 _08 _09 _10 _11 _12 _13 _14 _15 _16 _17 _18 _19 _20 _21 _22 _23 _24 _25 _26 _27 _28 _29 )
+set devices = ( m1p m1n m2p m2n )
+foreach device $devices
+  foreach finger $fingers
+    save @n.x{$device}.xf{$finger}.xa.nsg13_lv_nmos[vdss] @n.x{$device}.xf{$finger}.xb.nsg13_lv_nmos[vdss]
+  end
 end
 tran 5n 2u
 
@@ -56,11 +118,11 @@ let vdsat_m1p = 0
 let vdsat_m1n = 0
 let vdsat_m2p = 0
 let vdsat_m2n = 0
-foreach index $instances
-  let vdsat_m1p = max(vdsat_m1p, @n.xdut.xamp.xcore.xm1p{$index}.nsg13_lv_nmos[vdss][last])
-  let vdsat_m1n = max(vdsat_m1n, @n.xdut.xamp.xcore.xm1n{$index}.nsg13_lv_nmos[vdss][last])
-  let vdsat_m2p = max(vdsat_m2p, @n.xdut.xamp.xcore.xm2p{$index}.nsg13_lv_nmos[vdss][last])
-  let vdsat_m2n = max(vdsat_m2n, @n.xdut.xamp.xcore.xm2n{$index}.nsg13_lv_nmos[vdss][last])
+foreach finger $fingers
+  let vdsat_m1p = max(vdsat_m1p, max(@n.xm1p.xf{$finger}.xa.nsg13_lv_nmos[vdss][last], @n.xm1p.xf{$finger}.xb.nsg13_lv_nmos[vdss][last]))
+  let vdsat_m1n = max(vdsat_m1n, max(@n.xm1n.xf{$finger}.xa.nsg13_lv_nmos[vdss][last], @n.xm1n.xf{$finger}.xb.nsg13_lv_nmos[vdss][last]))
+  let vdsat_m2p = max(vdsat_m2p, max(@n.xm2p.xf{$finger}.xa.nsg13_lv_nmos[vdss][last], @n.xm2p.xf{$finger}.xb.nsg13_lv_nmos[vdss][last]))
+  let vdsat_m2n = max(vdsat_m2n, max(@n.xm2n.xf{$finger}.xa.nsg13_lv_nmos[vdss][last], @n.xm2n.xf{$finger}.xb.nsg13_lv_nmos[vdss][last]))
 end
 let m1p_margin_mv = 1000 * (v(xdut.xamp.d1p)[last] - v(xdut.xamp.s1p)[last] - vdsat_m1p)
 let m1n_margin_mv = 1000 * (v(xdut.xamp.d1n)[last] - v(xdut.xamp.s1n)[last] - vdsat_m1n)

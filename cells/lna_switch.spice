@@ -8,6 +8,13 @@ xrap d2p xa vss rppd w=8u l=1.8u b=0          $ 67 ohm, half of the shunt resist
 xmsw xa gate xb vdd sg13_lv_pmos w=60u l=0.13u ng=24  $ Ron well below the rppd arms, so the step follows rppd
 xran xb d2n vss rppd w=8u l=1.8u b=0
 
+* OUTPUT DAMPING
+* The drawn core has more gain than its schematic, and the high-gain output match alone leaves S22
+* near -8 dB at ss. 750 ohm beside each L3 sets the output resistance at a small cost in gain step.
+* The drains sit within a few mV of vdd through L3, so the resistors carry only microamps.
+xrdp d2p vdd vss rppd w=1u l=2.6u b=0           $ 742 ohm
+xrdn d2n vdd vss rppd w=1u l=2.6u b=0
+
 * RE-MATCH
 * The shunt pulls the drain resistance below 50 ohm, which the series C_out of the L-match cannot
 * bring to the port. In the low-gain state each PMOS puts 0.6 pF beside C_out to cancel most of its

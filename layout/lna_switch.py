@@ -23,6 +23,7 @@ VDD_X = 10.9              # vdd riser
 RAIL_Y = (YA + 13.3, YA + 14.3)
 RES_X = 22.5              # hold resistor
 CAP = (1.1, YA + 15.5)    # MIM origin
+DAMP = (15.0, YA + 4.0)   # output damping resistor origin
 TAP_Y = CAP[1] + 17.0     # hold resistor top contact
 
 
@@ -75,6 +76,15 @@ def half(side):
     box("Metal1", SPINE_X[0], YA + 0.07, SPINE_X[1], YA + 12.47)
     put("rppd", {"w": "8u", "l": "1.8u", "b": "0"}, ARM[0], ARM[1], 1, side)
     box("Metal1", D2_X[0], YA + 0.07, D2_X[1], ARM[1] + 7.98)
+
+    # OUTPUT DAMPING
+    # From the drain bar up to the vdd rail, which is carried over on Metal2.
+    put("rppd", {"w": "1u", "l": "2.6u", "b": "0"}, DAMP[0], DAMP[1], 0, side)
+    box("Metal1", DAMP[0] + 0.02, YA + 1.0, DAMP[0] + 0.98, DAMP[1] - 0.13)
+    stack("Metal1", "Metal2", DAMP[0] + 0.5, YA + 1.3, 2, 2, side)
+    box("Metal2", VDD_X, RAIL_Y[0], DAMP[0] + 1.0, RAIL_Y[1])
+    box("Metal1", DAMP[0] + 0.02, DAMP[1] + 2.73, DAMP[0] + 0.98, RAIL_Y[1])
+    stack("Metal1", "Metal2", DAMP[0] + 0.5, sum(RAIL_Y) / 2, 2, 2, side)
 
     # RE-MATCH PMOS
     strips = rotated_pmos(XR, 16, side)
