@@ -213,8 +213,8 @@ schematic.
        falls under 150 mV.
      - Can fail headroom
      - The inductors' DC resistance of their own (F9) gives M1 the voltage that L1 and Ls dropped.
-     - own row headroom_mismatch (8 samples at ss_cold, margin against the largest Vdsat of the 29
-       instances of each device)
+     - own row headroom_mismatch (8 samples at ss_cold, margin against the largest Vdsat of 58
+       probe fingers for each device, each with its own mismatch draw)
    * - F9
      - ind_q10's DC resistance was its RF loss, so the replica copied 67 and 64 ohm where a spiral
        has a few ohms, and silicon would run about 17 % more current.
@@ -223,3 +223,36 @@ schematic.
        the replica copies the DC value.
      - core_current and core_current_mismatch; the bias bench prints the core current with the DC
        estimate halved and doubled
+
+Review of the drawn cells
+-------------------------
+
+The drawn core, bias and switch were reviewed by running the sparam bench with all three cells
+extracted (capacitance only, with the lumped inductors around them) at the four corners, with
+``signoff sim signoff/lna.toml sparam --corner CORNER``, and by reading the extracted core's coupling
+capacitances in its netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first core drawing put the d1 strap over the whole finger area, with 48.5 fF from d1 to
+       s1; differential mu fell to 0.992 near 16 GHz at ss_cold.
+     - Unstable out of band
+     - The d1 strap covers only the middle of the fingers and is narrower (33 fF).
+     - stability at every corner, with the core extracted
+   * - L2
+     - With the three cells extracted the core has about 3 dB more gain than its schematic, and the
+       high-gain S22 reached only -7.96 dB at ss_cold and -8.76 dB at ss_hot; mu fell to 1.0007 at
+       ff_cold.
+     - Blocks s22_high; stability with no margin
+     - A 742-ohm rppd from each d2 to vdd in the switch cell. s22_high is now -12.7 dB at its worst
+       corner (ss_cold) and mu 1.016 at every corner, at a cost of about 0.3 dB of gain step.
+     - own rows s22_high and s22_low and the rows stability and gain_step, at every corner on the
+       extracted cells
