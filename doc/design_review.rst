@@ -26,7 +26,7 @@ First review
      - Ratiometric decision, (VH + V0)/2 against VL from matched held capacitors with a 2:1 ratio
        of unit capacitors, so the pass line sits near a 3.5 dB step at every corner.
      - system bench at every corner and over mismatch (function, function_mismatch); the planted
-       fault weak_gain_switch (step near 3 dB) must fail function_typical
+       fault weak_gain_switch (step near 2 dB) must fail function_typical
    * - R2
      - The det_ref replica's offset (sigma near 4 mV) is as large as the low-gain level, so a
        step read against det_ref can be 1.6 dB off.
