@@ -4,9 +4,21 @@ Usage: python3 doc/results_table.py build/signoff/lna
 """
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
+
+
+def netlist(run: Path, spec: dict, where: str, label: str) -> str:
+    # signoff labels a run "schematic" while any of its cells is, so the drawn cells that a run
+    # simulated extracted are read from the netlist that it wrote.
+    bench = spec["figure"].split(".")[0]
+    cells = run / "spec" / bench / re.sub(r"[ =]", "_", where) / "cells.spice"
+    if not cells.exists():
+        raise SystemExit(f"results_table: no netlist {cells}")
+    drawn = re.findall(r"^\* (\S+), extracted by Magic$", cells.read_text(), re.MULTILINE)
+    return f"extracted {', '.join(drawn)}" if drawn else label
 
 
 def main(run: Path) -> None:
@@ -44,7 +56,10 @@ def main(run: Path) -> None:
         figure = f"{float(where[corner][0]):.4g}" if corner else "-"
         state = items.get(name, {}).get("status", "not run")
         if spec.get("stretch"):
-            verdict = "stretch, " + ("not built" if not corner else "met" if state == "pass" else "not met")
+            # Stretch rows are printed by signoff but are no items of its spec check
+            value = float(where[corner][0]) if corner else None
+            held = corner and ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+            verdict = "stretch, " + ("not built" if not corner else "met" if held else "not met")
         elif state == "pass":
             verdict = "met"
         elif name in pending_rows:
@@ -55,7 +70,7 @@ def main(run: Path) -> None:
         if "samples" in spec:
             judged += f", {spec['samples']} mismatch samples"
         # signoff says for each figure whether the netlist was the schematic or had drawn cells extracted
-        run_name = f"{where[corner][2]}, {corner}; judged at {judged}" if corner else "not built"
+        run_name = f"{netlist(run, spec, corner, where[corner][2])}, {corner}; judged at {judged}" if corner else "not built"
         print(f"| {name} | {limit} | {figure} | {verdict} | {run_name} |")
 
 

@@ -4,11 +4,11 @@ itabi-lna is a differential, gain-controlled LNA macro for the 5.725 to 5.825 GH
 SG13G2. Each half stacks two common-source sg13_lv_nmos stages on one current (current reuse): an
 inductively degenerated first stage and, above it behind an inductive interstage match, a second stage
 of half its width with its source bypassed. Both run on the kit's RF device model as repeated
-two-finger instances. A replica-mirror bias sets the core current from a 50 uA reference, a PMOS
+two-finger instances. A replica-mirror bias sets the core current from a 50 uA reference. A PMOS
 shunt between the second-stage drains, with a switched re-match of the output, gives two gain states
-without drawing current, and a source-follower peak detector with a self-test sequencer checks the
-gain step on the tester. The macro runs from 1.08 to 1.32 V and from -20 to 85 C, with 100-ohm
-differential ports.
+without drawing current, and a 742-ohm resistor from each drain to vdd sets the output resistance. A
+source-follower peak detector with a self-test sequencer checks the gain step on the tester. The
+macro runs from 1.08 to 1.32 V and from -20 to 85 C, with 100-ohm differential ports.
 
 ```
               vdd                                          vdd
@@ -31,28 +31,30 @@ rf_inp -C_in- Lg - M1 (W1) <- Rb1 <-------------------------- VG1
 ## Results
 
 The table below is typed out by `doc/results_table.py` from `build/signoff/lna` of one whole
-`.ci/run` on a clean clone, with the circuits, benches and limits committed here. Every figure comes
-from the schematic: the cells are hand-written SPICE (the core's repeated device lines are typed out
-by `cells/lna_core.py`), the inductors are the lumped `ind_q10` model, and no layout is drawn yet. A row
-marked met holds at every corner it names; the figure shown is the one at tt, or at the row's own
-corner, or the worst mismatch sample. The hold_droop and comparator_skew_mismatch figures are in mV.
+`.ci/run` on a clean clone of the commit before the last fault change (the run took 5445 s). The core,
+bias and switch are drawn, and every bench that holds them simulates their extracted netlists
+(capacitance only), with the lumped `ind_q10` inductors around them. The detector, holds, comparator
+and logic buffers are not drawn and stay schematic in every bench, and the comparator, hold and
+logic_drivers rows run on schematic cells alone. A row marked met holds at every corner it names;
+the figure shown is the one at tt, or at the row's own corner, or the worst mismatch sample. The
+hold_droop and comparator_skew_mismatch figures are in mV.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| s21_high | >= 10 dB | 14.91 | met | schematic, tt; judged at every corner |
-| nf | <= 5 dB | 3.895 | met | schematic, tt; judged at every corner |
-| nf_typical | <= 3.5 dB | 3.895 | stretch, not met | schematic, tt; judged at tt |
-| s11 | <= -7 dB | -16.9 | met | schematic, tt; judged at every corner |
-| gain_step | >= 6 dB | 7.428 | met | schematic, tt; judged at every corner |
-| stability | >= 1 | 1.016 | met | schematic, tt; judged at every corner |
-| bias_stability | >= 45 deg | 85.94 | met | schematic, tt; judged at every corner |
-| detector_step | <= 1.5 dB | 0.34 | met | schematic, tt; judged at every corner |
-| detector_step_mismatch | <= 1.5 dB | 0.3477 | met | schematic, tt sample 2; judged at tt, 8 mismatch samples |
-| headroom | >= 150 mV | 177.5 | met | schematic, ss_cold; judged at ss_cold |
-| power | <= 10 mW | 8.913 | met | schematic, tt; judged at tt |
-| function_typical | >= 1 | 1 | met | schematic, tt; judged at tt |
-| function | >= 1 | 1 | met | schematic, tt; judged at every corner |
-| function_mismatch | >= 1 | 1 | met | schematic, tt sample 1; judged at tt, 4 mismatch samples |
+| s21_high | >= 10 dB | 16.72 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| nf | <= 5 dB | 3.24 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| nf_typical | <= 3.5 dB | 3.24 | stretch, met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
+| s11 | <= -7 dB | -15.02 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| gain_step | >= 6 dB | 7.089 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| stability | >= 1 | 1.016 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| bias_stability | >= 45 deg | 81.96 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| detector_step | <= 1.5 dB | 0.3737 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| detector_step_mismatch | <= 1.5 dB | 0.3911 | met | extracted lna_core, lna_bias, lna_switch, tt sample 6; judged at tt, 8 mismatch samples |
+| headroom | >= 150 mV | 177.5 | met | extracted lna_core, lna_bias, lna_switch, ss_cold; judged at ss_cold |
+| power | <= 10 mW | 8.913 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
+| function_typical | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
+| function | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| function_mismatch | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 4 mismatch samples |
 | model_s21 | <= 1 dB | - | pending | not built |
 | iip3 | >= -14 dBm | - | pending | not built |
 | p1db | >= -22 dBm | - | stretch, not built | not built |
@@ -61,32 +63,36 @@ corner, or the worst mismatch sample. The hold_droop and comparator_skew_mismatc
 | flow_violations | <= 0 | - | pending | not built |
 | flow_setup_slack | >= 0 ns | - | pending | not built |
 | flow_hold_slack | >= 0 ns | - | pending | not built |
-| core_current | <= 10 % | 2.729 | met | schematic, tt; judged at every corner |
-| core_current_mismatch | <= 10 % | 6.569 | met | schematic, tt sample 3; judged at tt, 8 mismatch samples |
+| core_current | <= 10 % | 2.729 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| core_current_mismatch | <= 10 % | 5.609 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 8 mismatch samples |
 | logic_drivers | <= 0 | 0 | met | schematic, tt; judged at tt |
-| function_mismatch_ss_hot | >= 1 | 1 | met | schematic, ss_hot sample 1; judged at ss_hot, 4 mismatch samples |
+| function_mismatch_ss_hot | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, ss_hot sample 1; judged at ss_hot, 4 mismatch samples |
 | comparator_dead_path | <= 0 | 0 | met | schematic, tt; judged at every corner |
 | comparator_small_step | >= 1 | 1 | met | schematic, tt; judged at every corner |
 | comparator_skew_mismatch | >= 0 | 1.206 | met | schematic, tt sample 8; judged at tt, 8 mismatch samples |
 | hold_droop | <= 0.5 | 0.19 | met | schematic, ff_cold temp=85; judged at ff_cold |
-| function_vddd_high | >= 1 | 1 | met | schematic, tt vdd=1.08 vddd=1.32; judged at tt |
-| function_vdd_high | >= 1 | 1 | met | schematic, tt vdd=1.32 vddd=1.08; judged at tt |
-| s22_high | <= -10 dB | -14.84 | met | schematic, tt; judged at every corner |
-| s22_low | <= -7 dB | -10.61 | met | schematic, tt; judged at every corner |
-| headroom_mismatch | >= 150 mV | 162.7 | met | schematic, ss_cold sample 4; judged at ss_cold, 8 mismatch samples |
-| nf_fast_hot | <= 5 dB | 4.693 | met | schematic, ff_cold temp=85 vdd=1.08; judged at ff_cold |
-| function_mismatch_ff_hot | >= 1 | 1 | met | schematic, ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
+| function_vddd_high | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt vdd=1.08 vddd=1.32; judged at tt |
+| function_vdd_high | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt vdd=1.32 vddd=1.08; judged at tt |
+| s22_high | <= -10 dB | -17.67 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| s22_low | <= -7 dB | -10.64 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| headroom_mismatch | >= 150 mV | 161.1 | met | extracted lna_core, lna_bias, lna_switch, ss_cold sample 1; judged at ss_cold, 8 mismatch samples |
+| nf_fast_hot | <= 5 dB | 3.915 | met | extracted lna_core, lna_bias, lna_switch, ff_cold temp=85 vdd=1.08; judged at ff_cold |
+| function_mismatch_ff_hot | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
 
-The worst corners of the same run: S21 14.6 dB at ss_hot, NF 4.54 dB at ss_hot (low gain), S11
--13.5 dB at ff_cold, gain step 7.1 dB at ss_hot, mu 1.016, S22 -11.6 dB (high gain, ss_cold) and
--10.1 dB (low gain, ff_cold), phase margin 83 deg at ff_cold, detector step error 0.34 dB at tt, core
-current error 4.6 % at ss_cold. At ff and 85 C the NF is 4.69 dB at 1.08 V and 4.54 dB at 1.32 V. The
-sign-off ends SIGNOFF OPEN, because the rows marked pending are on `signoff/pending` with the parts not
-built yet. The crossings of the specified ranges beyond the four corners are in `doc/crossings.rst`,
-from `make crossings` on the same schematic: every row that binds there is met, and every bench finds
-a DC operating point. The comparator, detector and system benches there were run after the last
-change (the comparator's skew capacitor and the detector bench's solver). The other benches' runs are
-from the commit before, whose cells differ from these only in that capacitor.
+The worst corners of the same run: S21 16.4 dB at ff_cold, NF 3.86 dB at ss_hot (low gain), S11
+-12.2 dB at ss_hot, gain step 6.97 dB at ss_hot, mu 1.016 at ss_cold, S22 -12.7 dB (high gain, ss_cold)
+and -9.9 dB (low gain, ff_cold), phase margin 76 deg at ff_cold, detector step error 0.37 dB at tt, core
+current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3.80 dB at 1.32 V. On the
+extracted cells the core has about 2 dB more gain and 0.65 dB less NF at tt than on its schematic
+(14.9 dB and 3.90 dB), and the stretch row nf_typical is met (3.24 dB). The lna.toml sign-off of that
+run ended SIGNOFF FAIL, because the planted fault weak_gain_switch changed only the switch's schematic,
+which no bench simulated any more (doc/design_notes.rst). The fault now changes the schematic and the
+layout script alike. Its own check, `signoff run signoff/lna.toml --only faults` on a clean clone of
+the last commit, is given below with the layout. Apart from that check the run's spec rows ended OPEN
+with only the rows marked pending on `signoff/pending`, and the three cells' own configurations ended
+SIGNOFF PASS. The crossings of the specified ranges beyond the four corners are in
+`doc/crossings.rst`, from `make crossings`, with one section for the schematic and one for the
+extracted cells.
 
 Every bench reaches a true DC operating point at the four corners and at the crossings, as ngspice's
 logs of the run above and of `make crossings` show (no transient fallback). Most of them get there
@@ -113,13 +119,17 @@ clock is low, and the sequencer's idle outputs leave the holds tracking (doc/des
 `signoff` is the sign-off tool that this project needs; it is installed on the machine and not part
 of the project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The set-up needs
 the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and Python 3 with the packages in
-`requirements.txt` (ngspice's raw files are read through spicelib's RawRead, and S-parameters are
-reduced with scikit-rf).
+`requirements.txt` (ngspice's raw files are read through spicelib's RawRead, S-parameters are
+reduced with scikit-rf, and `layout/rules.py` reads GDS with the klayout package). The layout scripts
+run in KLayout's own Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), which loads the kit's
+PCells.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws `build/gds/lna_core.gds`, `lna_bias.gds` and `lna_switch.gds` from `layout/*.py` |
+| `make layout-rules` | measures LU.b and the wide-metal spacing rules on the three GDS with `layout/rules.py` |
 | `make sim` | builds the sequencer and runs the whole-macro self-test (system bench) at tt, printing selftest_pass |
-| `make test` | builds, runs pytest, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | builds (the sequencer and the three layouts), runs pytest, prints `signoff/pending`, runs `layout/rules.py` and runs `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the project uses (a Python venv with `requirements.txt`) and runs `make test` |
 | `signoff sim signoff/lna.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make crossings` | outside CI: each block's shortest bench and the system bench at the crossings of the specified ranges, written to `doc/crossings.rst` |
@@ -129,27 +139,30 @@ reduced with scikit-rf).
 Every bench is a plain ngspice deck in `benches/`. Inputs come from 50-ohm sources per side through
 the bondwire and pad models of `benches/lna_fixtures.spice`, outputs carry their pads, a mixer-like
 load and 50 ohm, det_out and det_ref each carry a tester DC channel (50 pF and 1 Mohm), and iref comes
-from a 50 uA source with 1 Mohm beside it. Wall times are from single runs at tt with `signoff sim` on
-an idle machine, except detector and system, whose analysis times are from their logs in the `.ci/run`
-above (eight runs in parallel there).
+from a 50 uA source with 1 Mohm beside it. Times are the wall times of the runs at tt (headroom at
+ss_cold, hold at ff_cold and 85 C) in the `.ci/run` named under Results, with eight runs in parallel
+and the core, bias and switch extracted.
 
 | Bench | Analysis | Figures | Time at tt |
 |---|---|---|---|
-| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 7 s |
-| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 4 s |
-| headroom | 2 us transient, high gain | vds_margin_mv | 5 s |
-| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 57 s |
-| power | 400 ns idle transient, high gain, test_en low | supply_mw | 8 s |
-| detector | 100 ns transient (RF off, then high and low gain at -25 dBm for 45 ns each), then .ac in both states | step_error_db, high_level_mv, hold_step_error_db | 376 s analysis |
-| system | 690 ns transient of the whole macro with lna_selftest in d_cosim, three tester sequences | selftest_pass, decision_good_mv | 431 s analysis |
-| logic_smoke | lna_logic alone, two sequences | logic_errors | 20 s |
+| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 26 s |
+| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 13 s |
+| headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 20 s |
+| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 181 s |
+| power | 400 ns idle transient, high gain, test_en low | supply_mw | 32 s |
+| detector | 100 ns transient (RF off, then high and low gain at -25 dBm for 45 ns each), then .ac in both states | step_error_db, high_level_mv, hold_step_error_db | 697 s |
+| system | 690 ns transient of the whole macro with lna_selftest in d_cosim, three tester sequences | selftest_pass, decision_good_mv | 979 s |
+| logic_smoke | lna_logic alone, two sequences | logic_errors | 28 s |
 | comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 13 s |
 | hold | the holds over a 1 us strobe period | droop_mv | 4 s |
 
-The whole `.ci/run` took 28 minutes on 8 cores (an earlier run with `make crossings` beside it took
-38.5). The whole-macro transient takes about four times as long as with the first cut's plain-model
-core (431 s of analysis at tt against 105 s), and the system bench runs 23 times (four corners, 16
-mismatch samples, the two supply splits and a fault), so this bench sets CI's time.
+The whole `.ci/run` named under Results took 91 minutes on 8 cores (5445 s), three times its aim of
+30 minutes; the last run on the schematic took 40. The extracted core has 232 single-finger RF-mode
+devices where the schematic has 116 two-finger instances, and a whole-macro transient now takes about
+3.5 times as long (977 s of analysis at tt against 282 s in the last schematic run). The system bench
+runs 23 times (four corners, 16 mismatch samples, the two supply splits and a fault) and the detector
+bench 12 times, so these two set CI's time. A looser reltol (1e-3) cut a single system run at tt to 362 s of analysis but
+moved the held high-gain level by 4.6 mV of a 21 mV step, so the benches keep 1e-4.
 
 We checked that the kit's rppd makes thermal noise in .noise: `tests/test_kit_noise.py` runs
 `tests/cases/rppd_noise.sp` and finds the noise of a 20 kohm rppd within 2 % of sqrt(4kTR) at 27 C, so
@@ -181,14 +194,39 @@ The strobe period must be at most 1 us: over that time the held levels droop by 
 at ff and 85 C, mostly through gate tunnelling into the comparator's large input pair (hold bench).
 Slow DC readings of det_out are therefore taken outside the sequence, with test_en low.
 
+## Layout
+
+The core, bias and switch are drawn by one KLayout script each (`layout/`), which places the kit's
+PCells and draws the wiring. The ten inductors, the detector, the holds, the comparator and the logic
+are not drawn. The core's two halves mirror each other about one axis, with 29 two-finger instances
+of M1 and of M2 in a row each, a substrate tie row between the rows, the neutralisation and bypass
+capacitors placed symmetrically, and its inductor pins on TopMetal2 at the cell's edge. The bias
+holds its replica units, PMOS copies and mirrors in common-centroid rows with dummies at their ends,
+and the switch keeps its PMOS and both rppd arms symmetric between d2p and d2n.
+
+| Cell | Size (um) | Area (um2) | Wiring capacitance (fF) | DRC | LVS | Own rules (LU.b worst tie distance) | Own row, worst corner |
+|---|---|---|---|---|---|---|---|
+| lna_core | 160.8 x 84.0 | 13511 | 484 | 0 errors | match | pass (6.9 um) | core_s21_high 16.5 dB |
+| lna_bias | 120.7 x 106.2 | 12822 | 724 | 0 errors | match | pass (10.4 um) | bias_loop_stability 76.4 deg |
+| lna_switch | 48.0 x 49.0 | 2352 | 107 | 0 errors | match | pass (2.7 um) | switch_gain_step 6.34 dB |
+
+The figures are from the `.ci/run` named under Results: the kit's KLayout deck with antenna and
+density rules not run, as signoff notes, Magic's extraction with netgen's match, and
+`layout/rules.py`, which measures LU.b and the wide-metal spacing rules (Metal1, Metal2 to Metal5 and
+TopMetal2) and found no violation. Each cell's own configuration (`signoff/CELL.toml`) runs its locked
+row with that cell alone extracted and ended SIGNOFF PASS. The planted layout fault short_source_strap
+(the M1 source strap of each half ends short of the riser to its Ls pin) fails LVS and is caught in
+`signoff/lna_core.toml`.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, hand-written except `lna_core.spice`, which `cells/lna_core.py` types out; `lna_amp`, `lna_rf` and `itabi_lna` are the levels above the leaf cells |
 | `rtl/lna_selftest.sv` | the self-test sequencer |
+| `layout/` | one KLayout script a drawn cell (`lna_core.py`, `lna_bias.py`, `lna_switch.py`) on the shared `kit.py`, and `rules.py`, which measures two of the kit's rules on their GDS |
 | `benches/` | ngspice decks, fixtures, the two post scripts and `crossings.py` (`make crossings`) |
 | `lna_meas/` | raw-file reader, mixed-mode reduction, mu, band picks and noise figure |
-| `tests/` | pytest cases for the measurement code and the kit check; `tests/faults/` holds the planted faults |
-| `signoff/` | `lna.toml`, the copied limits (the macro's and the three cells' to be drawn) and `pending` |
+| `tests/` | pytest cases for the measurement code, the layout rule script and the kit check; `tests/faults/` holds the planted faults |
+| `signoff/` | `lna.toml`, one configuration for each drawn cell (`lna_core.toml`, `lna_bias.toml`, `lna_switch.toml`), the copied limits and `pending` |
 | `doc/` | design review, design notes, the crossings record and the results-table script |
