@@ -94,11 +94,10 @@ set num_threads=1
 * while the carrier runs, so xtrtol restores the default of the other benches. Trapezoidal
 * integration takes 40 % fewer steps than gear through the RF bursts, and the detector
 * levels and comparator inputs agree with a gear run within 2 %. Steps outside the bursts
-* are bounded by tmax alone. KLU solves the RF-mode core about 25 % faster than the default
-* sparse solver, with the same figures.
+* are bounded by tmax alone. The default sparse solver stays: KLU was about 25 % faster, but
+* with the core extracted it found no operating point at ss with bcs passives at -20 C.
 set xtrtol=7
 option method=trap
-option klu
 save v(test_pass) v(test_done) v(xdut.xrf.det_hold) v(xdut.xrf.cmp_p) v(xdut.xrf.cmp_n) v(vddd)
 tran 10p 690n 0 500p
 rusage time tranpoints accept rejected
