@@ -87,17 +87,24 @@ extracted cells the core has about 2 dB more gain and 0.65 dB less NF at tt than
 (14.9 dB and 3.90 dB), and the stretch row nf_typical is met (3.24 dB). The lna.toml sign-off of that
 run ended SIGNOFF FAIL, because the planted fault weak_gain_switch changed only the switch's schematic,
 which no bench simulated any more (doc/design_notes.rst). The fault now changes the schematic and the
-layout script alike. Its own check, `signoff run signoff/lna.toml --only faults` on a clean clone of
-the last commit, is given below with the layout. Apart from that check the run's spec rows ended OPEN
+layout script alike. On a copy with the patch applied, the switch still passed DRC and LVS, and
+`signoff sim signoff/lna.toml system --corner tt --samples 0` read a decision voltage of -2.3 mV and
+function_typical 0, so the fault fails that row. The whole faults check has not been run again since.
+Apart from that check the run's spec rows ended OPEN
 with only the rows marked pending on `signoff/pending`, and the three cells' own configurations ended
 SIGNOFF PASS. The crossings of the specified ranges beyond the four corners are in
 `doc/crossings.rst`, from `make crossings`, with one section for the schematic and one for the
-extracted cells.
+extracted cells. On the extracted cells every binding row is met at all eight crossings (80 runs).
+The power row, held at tt alone, reads 10.03 and 10.16 mW with fast devices at 1.32 V there.
 
-Every bench reaches a true DC operating point at the four corners and at the crossings, as ngspice's
-logs of the run above and of `make crossings` show (no transient fallback). Most of them get there
-by gmin stepping. The bias has a start-up branch, the comparator's output latch is cleared while its
-clock is low, and the sequencer's idle outputs leave the holds tracking (doc/design_notes.rst).
+Every bench reached a true DC operating point at the four corners in the run above, and at every
+crossing in `make crossings` on the extracted cells, as ngspice's logs show (no transient fallback).
+Most of them get there by gmin stepping. The bias has a start-up branch, the comparator's output
+latch is cleared while its clock is low, and the sequencer's idle outputs leave the holds tracking
+(doc/design_notes.rst). The system bench's runs at tt, ss_cold, ss_hot and ff_cold in the run above,
+and at five of the eight crossings, used KLU. At ss with bcs passives at -20 C, KLU found no operating
+point, so the system bench now uses the default sparse solver. That crossing was run again with it,
+and the two supply splits at tt ran with it from the start.
 
 ## Ports
 
@@ -161,8 +168,11 @@ The whole `.ci/run` named under Results took 91 minutes on 8 cores (5445 s), thr
 devices where the schematic has 116 two-finger instances, and a whole-macro transient now takes about
 3.5 times as long (977 s of analysis at tt against 282 s in the last schematic run). The system bench
 runs 23 times (four corners, 16 mismatch samples, the two supply splits and a fault) and the detector
-bench 12 times, so these two set CI's time. A looser reltol (1e-3) cut a single system run at tt to 362 s of analysis but
-moved the held high-gain level by 4.6 mV of a 21 mV step, so the benches keep 1e-4.
+bench 12 times, so these two set CI's time. A looser reltol (1e-3) cut a single system run at tt to
+362 s of analysis but moved the held high-gain level by 4.6 mV of a 21 mV step, so the benches keep
+1e-4. Since that run the system bench has left KLU for the default sparse solver, which found the
+operating point at ss with bcs passives at -20 C where KLU did not (doc/design_notes.rst). KLU had
+saved about a quarter of each system run, so the next whole run will take longer than 91 minutes.
 
 We checked that the kit's rppd makes thermal noise in .noise: `tests/test_kit_noise.py` runs
 `tests/cases/rppd_noise.sp` and finds the noise of a 20 kohm rppd within 2 % of sqrt(4kTR) at 27 C, so
