@@ -10,7 +10,7 @@ xran xb d2n vss rppd w=8u l=1.8u b=0
 
 * OUTPUT DAMPING
 * The drawn core has more gain than its schematic, and the high-gain output match alone leaves S22
-* near -8 dB at ss. 750 ohm beside each L3 sets the output resistance at a small cost in gain step.
+* near -8 dB at ss. 742 ohm beside each L3 sets the output resistance at a small cost in gain step.
 * The drains sit within a few mV of vdd through L3, so the resistors carry only microamps.
 xrdp d2p vdd vss rppd w=1u l=2.6u b=0           $ 742 ohm
 xrdn d2n vdd vss rppd w=1u l=2.6u b=0
