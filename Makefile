@@ -58,3 +58,13 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# SELF-TEST LOGIC
+# The sequencer's self-checking bench and reset test, and its OpenROAD flow into build/flow.
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) benches/logic_bench.py
+
+flow:
+	flow/run.sh
