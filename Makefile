@@ -5,9 +5,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-rules test sim crossings clean
+.PHONY: all rtl layout model layout-rules test sim crossings clean
 
-all: rtl layout
+all: rtl layout model
 
 # SEQUENCER FOR D_COSIM
 # ngspice loads the compiled design through its own ivlng VPI module, so a plain vvp file is enough.
@@ -16,6 +16,15 @@ rtl: build/lna_selftest.vvp
 build/lna_selftest.vvp: rtl/lna_selftest.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# BEHAVIOURAL MODEL
+OPENVAF ?= openvaf
+
+model: build/itabi_lna.osdi
+
+build/itabi_lna.osdi: model/itabi_lna.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # DRAWN CELLS
 # Each script places the kit's PCells through KLayout's own Python, which holds the pya module.
