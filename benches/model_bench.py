@@ -137,7 +137,6 @@ def transistor_runs(decks: Decks, kelvin: float) -> dict:
     out = {}
 
     log = decks.run("macro_sparam", decks.prepare("model_macro_sparam.sp"))
-    out["core_ma"] = echoed(log, "core_ma")
     out["supply_ma"] = echoed(log, "supply_ma")
     out["macro"] = {state: mixed_mode(network_from_raw(read_raw(decks.folder / "macro_sparam" / f"macro_{state}.raw")))
                     for state in ("high", "low")}

@@ -33,9 +33,7 @@ set num_threads=1
 set filetype=ascii
 op
 let supply_ma = -i(vdd)*1000
-let core_ma = @r.xdut.xamp.xl3p.r1[i]*1000
 echo "supply_ma = $&supply_ma"
-echo "core_ma = $&core_ma"
 sp lin 321 4e9 8e9
 write macro_high.raw frequency s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 alter vgain dc=0
