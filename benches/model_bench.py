@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -30,6 +31,7 @@ DETECTOR_INPUT_DBM = -25.0
 TWO_TONE_DBM = -30.0  # per tone, for the transistors' third-order term
 MODEL_TWO_TONE_DBM = (-40.0, -37.5, -35.0, -32.5, -30.0)
 COMPRESSION_DBM = (-40.0, *range(-30, -9))
+DETECTOR_CURVE_DBM = tuple(float(level) for level in range(-40, -19))
 NOISE_UNIT = 1e-9  # V/sqrt(Hz), calibration run
 SQUARE_TAU = 1e-9  # s, the model's own averaging of the output square
 STEP_START = 10e-9 + math.floor(45e-9 * CENTRE + 0.5) / CENTRE  # s, as in model_detector.sp
@@ -283,6 +285,7 @@ def bench(decks: Decks, kelvin: float) -> dict:
     model_step = 10 * math.log10(echoed(log, "level_high_mv") / echoed(log, "level_low_mv"))
 
     write_parameters(decks.folder, parameters)
+    write_curves(decks.folder, parameters, model_sparam, sweep, result, log)
     transistor_step = 10 * math.log10(detector["level_high"] / detector["level_low"])
     figures = {
         "s21_error_db": abs(model_sparam["s21_high_db"] - transistors["sparam"]["s21_high_db"]),
@@ -312,6 +315,34 @@ def bench(decks: Decks, kelvin: float) -> dict:
 def write_parameters(folder: Path, parameters: dict) -> None:
     lines = [f"{name} {value:.6g}" for name, value in parameters.items()]
     (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_curves(folder: Path, parameters: dict, model_sparam: dict, sweep, result, detector_log: str) -> None:
+    # The detector curve is the fitted law at the model's small-signal S21, so it leaves out
+    # the compression of the transconductance. The transient levels at -25 dBm are kept beside it.
+    def level_mv(power_dbm, s21_db):
+        amplitude = emf(power_dbm) / 2 * 10 ** (s21_db / 20)
+        return 1000 * parameters["det_gain"] * amplitude ** parameters["det_power"]
+
+    curves = {
+        "two_tone": {
+            "tones_hz": list(TONES),
+            "input_dbm": list(MODEL_TWO_TONE_DBM),
+            "fundamental_dbm": [float(dbm(tones.fundamental, SOURCE_RESISTANCE)) for tones in sweep],
+            "intermod_dbm": [float(dbm(tones.intermod, SOURCE_RESISTANCE)) for tones in sweep],
+            "iip3_dbm": result.iip3_dbm,
+            "gain_db": result.gain_db,
+        },
+        "detector": {
+            "input_dbm": list(DETECTOR_CURVE_DBM),
+            "level_high_mv": [level_mv(level, model_sparam["s21_high_db"]) for level in DETECTOR_CURVE_DBM],
+            "level_low_mv": [level_mv(level, model_sparam["s21_low_db"]) for level in DETECTOR_CURVE_DBM],
+            "transient_input_dbm": DETECTOR_INPUT_DBM,
+            "transient_level_high_mv": echoed(detector_log, "level_high_mv"),
+            "transient_level_low_mv": echoed(detector_log, "level_low_mv"),
+        },
+    }
+    (folder / "model_curves.json").write_text(json.dumps(curves, indent=1) + "\n")
 
 
 DETECTOR_CONTROL = """.control
