@@ -77,3 +77,14 @@ logic:
 
 flow:
 	flow/run.sh
+
+# DATASHEET
+# Outside CI. Draws doc/img/*.png and writes the tables of doc/datasheet.rst from one signoff run.
+# MODEL_RUN names another run that holds the model bench, for a run made without it.
+.PHONY: plots
+RUN ?= build/signoff/lna
+MODEL_RUN ?= $(RUN)
+
+plots: layout
+	$(PYTHON) doc/plots.py $(RUN) --model-run $(MODEL_RUN)
+	$(PYTHON) doc/datasheet_tables.py $(RUN) --model-run $(MODEL_RUN)

@@ -1,0 +1,173 @@
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+RUN = Path(__file__).parent / "cases" / "datasheet_run"
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+tables = load(ROOT / "doc" / "datasheet_tables.py")
+
+SPECS = [
+    {"name": "s21_high", "figure": "sparam.s21_high_db", "min": 10, "unit": "dB"},
+    {"name": "gain_step", "figure": "sparam.gain_step_db", "min": 6, "unit": "dB"},
+    {"name": "hold_droop", "figure": "hold.droop_mv", "max": 0.5, "corners": ["ff_cold"]},
+    {"name": "iip3", "figure": "model.iip3_dbm", "min": -14, "unit": "dBm"},
+    {"name": "logic_bench", "figure": "logic.failures", "max": 0},
+]
+
+
+def rows_of(lines):
+    # Each list-table row starts with '* -' and goes on with '  -' lines
+    rows = []
+    for line in lines:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[7:])
+    return {row[0]: row for row in rows}
+
+
+def characteristics():
+    values = tables.read_values(RUN)
+    report = tables.read_report(RUN)
+    return rows_of(tables.characteristics(SPECS, RUN, RUN, values, report, report))
+
+
+# RUN FILES
+
+def test_printed_figures():
+    log = RUN / "spec" / "detector" / "tt" / "run.log"
+    assert tables.printed(log, "high_level_mv") == pytest.approx(16.9677)
+    assert tables.printed(log, "step_error_db") == pytest.approx(0.373685)
+    levels = tables.detector_levels(RUN, "tt")
+    assert levels["low_level_mv"] == pytest.approx(3.6145)
+    assert levels["s21_step_db"] == pytest.approx(7.08943)
+
+
+def test_printed_missing_repeated_or_garbled_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("high_level_mv = 16.9\nhigh_level_mv = 17.1\nlow_level_mv = 3.6x\nzero = nan\n")
+    with pytest.raises(tables.RunError, match="2 lines"):
+        tables.printed(log, "high_level_mv")
+    with pytest.raises(tables.RunError, match="not a number"):
+        tables.printed(log, "low_level_mv")
+    with pytest.raises(tables.RunError, match="nan"):
+        tables.printed(log, "zero")
+    with pytest.raises(tables.RunError, match="0 lines"):
+        tables.printed(log, "step_error_db")
+
+
+def test_values_and_report():
+    values = tables.read_values(RUN)
+    assert values["s21_high"] == {"tt": 16.7155, "ff_cold": 16.3915}
+    assert values["hold_droop"] == {"ff_cold temp=85": 0.19}
+    report = tables.read_report(RUN)
+    assert report["verdict"] == "OPEN"
+    assert report["failed"] == []
+    assert report["status"]["s21_high"] == ("pass", False)
+    assert report["status"]["iip3"] == ("fail", True)
+
+
+def test_missing_run_files_fail(tmp_path):
+    with pytest.raises(tables.RunError, match="no such file"):
+        tables.read_values(tmp_path)
+    with pytest.raises(tables.RunError, match="no such file"):
+        tables.read_report(tmp_path)
+    with pytest.raises(tables.RunError, match="no such bench directory"):
+        tables.detector_levels(tmp_path, "tt")
+    with pytest.raises(tables.RunError, match="no such file"):
+        tables.model_curves(tmp_path)
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ns21_high,tt,16.7dB,dB,schematic\n")
+    with pytest.raises(tables.RunError, match="line 2"):
+        tables.read_values(tmp_path)
+    (tmp_path / "spec" / "values.csv").write_text("row;where;value\ns21_high;tt;16.7\n")
+    with pytest.raises(tables.RunError, match="no header"):
+        tables.read_values(tmp_path)
+
+
+def test_netlist_labels():
+    assert tables.netlist_label(RUN / "spec" / "sparam" / "tt") == "extracted lna_core, lna_switch"
+    assert tables.netlist_label(RUN / "spec" / "hold" / "ff_cold_temp_85") == "schematic"
+
+
+# CHARACTERISTICS
+
+def test_least_and_greatest_in_both_orders():
+    rows = characteristics()
+    # s21_high lists its greater figure first, gain_step its smaller one
+    assert rows["s21_high"][2:5] == ["16.39 (ff_cold)", "16.72 (tt)", "16.72 (tt)"]
+    assert rows["gain_step"][2:5] == ["7.089 (tt)", "7.089 (tt)", "7.225 (ff_cold)"]
+    assert rows["s21_high"][1] == ">= 10 dB"
+    assert rows["s21_high"][5] == "met"
+    assert rows["s21_high"][6] == "extracted lna_core, lna_switch"
+
+
+def test_own_corner_model_and_absent_rows():
+    rows = characteristics()
+    assert rows["hold_droop"][2:7] == ["0.19 (ff_cold temp=85)"] * 3 + ["met", "schematic"]
+    assert rows["iip3"][2] == "-10.6 (tt)"
+    assert rows["iip3"][5] == "pending"
+    assert rows["iip3"][6] == "model fitted to extracted lna_core"
+    assert rows["logic_bench"][5] == "not in this run"
+
+
+def test_model_files():
+    folder = RUN / "spec" / "model" / "tt"
+    figures = tables.model_figures(RUN, "tt")
+    assert figures["iip3_dbm"] == pytest.approx(-10.6032)
+    assert figures["transistor_iip3_single_dbm"] == pytest.approx(-10.4682)
+    parameters = tables.model_parameters(folder)
+    assert parameters["gm_high"] == pytest.approx(0.0441575)
+    assert parameters["gm_low"] == pytest.approx(0.0201544)
+    curves = tables.model_curves(folder)
+    assert curves["two_tone"]["iip3_dbm"] == pytest.approx(-10.6032, abs=1e-4)
+    assert len(curves["detector"]["level_high_mv"]) == len(curves["detector"]["input_dbm"])
+
+
+def test_garbled_model_curves_fail(tmp_path):
+    shutil.copy(RUN / "spec" / "model" / "tt" / "model_curves.json", tmp_path)
+    path = tmp_path / "model_curves.json"
+    curves = json.loads(path.read_text())
+    curves["two_tone"]["intermod_dbm"].pop()
+    path.write_text(json.dumps(curves))
+    with pytest.raises(tables.RunError, match="intermod_dbm holds 4 levels"):
+        tables.model_curves(tmp_path)
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(tables.RunError, match="not JSON"):
+        tables.model_curves(tmp_path)
+
+
+def test_model_parameters_missing_fail(tmp_path):
+    text = (RUN / "spec" / "model" / "tt" / "model_parameters.txt").read_text()
+    (tmp_path / "model_parameters.txt").write_text(text.replace("gm_low", "gm_lo"))
+    with pytest.raises(tables.RunError, match="no gm_low"):
+        tables.model_parameters(tmp_path)
+
+
+# SPLICING
+
+def test_splice_replaces_between_marks():
+    text = "Intro\n\n.. begin generated: layout\nold\n.. end generated: layout\n\nTail\n"
+    result = tables.splice(text, "layout", ["new line"])
+    assert result == "Intro\n\n.. begin generated: layout\n\nnew line\n\n.. end generated: layout\n\nTail\n"
+    assert tables.splice(result, "layout", ["new line"]) == result
+
+
+def test_splice_without_marks_fails():
+    with pytest.raises(tables.RunError, match="layout"):
+        tables.splice("Intro\n.. begin generated: layout\n", "layout", ["x"])
