@@ -1,0 +1,1094 @@
+itabi-lna datasheet
+===================
+
+Description
+-----------
+
+itabi-lna is a differential low-noise amplifier macro for the 5.725 to 5.825 GHz WLAN band in IHP
+SG13G2, with two gain states and a built-in self-test of the gain step. Each half stacks two
+common-source sg13_lv_nmos stages on one current (current reuse). The first stage is inductively
+degenerated, and the second stage, of half its width, sits above it behind an inductive interstage
+match with its source bypassed. A replica-mirror bias sets the core current from a 50 uA reference.
+A PMOS shunt between the second-stage drains, with a switched re-match of the output, sets the gain
+state without drawing current. A source-follower peak detector turns the output amplitude into a DC
+level, and a self-test sequencer with three holds and a comparator checks the gain step on the
+tester from one -25 dBm tone.
+
+- Two gain states from one bias current, with 100-ohm differential input and output.
+- Analog and logic supplies from 1.08 to 1.32 V each, -20 to 85 C.
+- Self-test of the gain step with a latched pass bit, and a detector output for the tester.
+- A Verilog-A model of both gain states, the noise, the third-order term and the detector, fitted at
+  each corner from transistor runs.
+
+Block diagram
+-------------
+
+::
+
+                          vdd
+                           |
+                          L3
+                           |
+                           +---- C_out ----+---- rf_outp
+                           |               |
+        VG2 --Rb2---+---| M2 (W1/2)        +---- lna_switch: shunt and output re-match
+                    |      |
+                    L2    src2 ===== C_byp to src2 of the other half
+                    |      |
+                    C2    L1
+                    |      |
+                    +------+ d1
+                           |
+   rf_inp --C_in--Lg--+---| M1 (W1)
+                      |    |
+              VG1 --Rb1   Ls
+                           |
+                          vss
+
+   lna_bias:     iref 50 uA -> replica half-stack and OTA -> VG1, and VG2 = vdd (filtered)
+   detector:     rf_outp, rf_outn -> peak_detector -> hold node -> pad drivers -> det_out, det_ref
+   self-test:    hold node -> track_hold (V0, VH, VL) -> latch_comparator -> lna_selftest
+                 lna_selftest <- strobe, rst_n, test_en, gain_high
+                 lna_selftest -> gain state, holds, comparator clock, test_pass, test_done
+
+Only one half of the core is drawn above, without its neutralisation capacitors. The ten inductors
+are lumped models (ind_q10, Q of 10 at 5.775 GHz) outside the drawn core.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - rf_inp, rf_inn
+     - in
+     - RF
+     - 100-ohm differential input, DC-blocked inside
+   * - rf_outp, rf_outn
+     - out
+     - RF
+     - 100-ohm differential output, DC-blocked inside
+   * - gain_high
+     - in
+     - vddd
+     - gain state in normal operation (1 = high gain)
+   * - test_en
+     - in
+     - vddd
+     - the self-test owns the gain state while 1
+   * - strobe
+     - in
+     - vddd
+     - tester strobe, each rising edge advances the self-test
+   * - rst_n
+     - in
+     - vddd
+     - asynchronous self-test reset, active low
+   * - test_pass, test_done
+     - out
+     - vddd
+     - latched self-test result, sequence complete
+   * - det_out
+     - out
+     - analog
+     - detector level, through its own pad driver
+   * - det_ref
+     - out
+     - analog
+     - no-signal replica of det_out, a coarse monitor only
+   * - iref
+     - in
+     - analog
+     - 50 uA reference current sunk by the macro
+   * - vdd
+     - supply
+     -
+     - analog supply
+   * - vddd
+     - supply
+     -
+     - logic supply
+   * - vss
+     - supply
+     -
+     - ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Range
+     - Note
+   * - Analog supply vdd
+     - 1.08 to 1.32 V
+     - independent of vddd
+   * - Logic supply vddd
+     - 1.08 to 1.32 V
+     - independent of vdd, either supply may be the higher
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Reference current iref
+     - 50 uA
+     - sunk by the macro
+   * - Source and load
+     - 100 ohm differential
+     - through the bondwire, pad and load models below
+   * - Tester channel on det_out and det_ref
+     - 50 pF and 1 Mohm
+     - the largest load the pad drivers are specified for
+   * - Strobe period during the self-test
+     - at most 1 us
+     - 40 ns in every bench
+
+The figures below are held at four corners, and a few rows run at their own corner or crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd and vddd
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -20 C
+     - wcs
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -20 C
+     - bcs
+
+Every bench drives the inputs from 50 ohm a side through a bondwire (about 1 nH with its loss) and
+a pad model (pad capacitance and the kit's ESD diode pair). Each output carries its pad, a mixer-like
+load (an AC-coupled sg13_lv_nmos gate biased through rppd) and 50 ohm. det_out and det_ref each see
+a tester channel of 50 pF and 1 Mohm, and iref comes from a 50 uA source with 1 Mohm beside it.
+
+Electrical characteristics
+--------------------------
+
+.. begin generated: source
+
+The tables and plots of this datasheet are generated by ``make plots
+RUN=/work/ciclone2/build/signoff/lna MODEL_RUN=build/signoff/model_tt``, which runs ``doc/plots.py``
+and ``doc/datasheet_tables.py``. The transistor figures are from the signoff run
+``/work/ciclone2/build/signoff/lna`` (signoff 1.6c, verdict FAIL, failed checks: faults), and the
+model figures from ``build/signoff/model_tt`` (model bench at tt). A corner that the run did not
+reach reads 'not in this run'.
+
+.. end generated: source
+
+Every row of the specification and every row the project adds is listed below. Least and greatest
+are taken over all the runs of a row, which are the four corners for most rows, the mismatch samples
+for a row that names samples, and the row's own corner or crossing otherwise. The typical figure is
+the one at tt. The netlist column says whether the transistors were the extracted cells or the
+schematic, or whether the figure comes from the model. The detector, holds, comparator and logic
+buffers are not drawn, so they are schematic in every run. A row whose bench is not in the run
+reads 'not in this run'.
+
+.. begin generated: characteristics
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 12 12 8 20 14
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Status
+     - Netlist
+     - Run
+   * - s21_high
+     - >= 10 dB
+     - 16.39 (ff_cold)
+     - 16.72 (tt)
+     - 17.66 (ss_cold)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - nf
+     - <= 5 dB
+     - 2.805 (ff_cold)
+     - 3.24 (tt)
+     - 3.863 (ss_hot)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - nf_typical
+     - <= 3.5 dB
+     - 3.24 (tt)
+     - 3.24 (tt)
+     - 3.24 (tt)
+     - stretch, met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - s11
+     - <= -7 dB
+     - -17.89 (ff_cold)
+     - -15.02 (tt)
+     - -12.23 (ss_hot)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - gain_step
+     - >= 6 dB
+     - 6.973 (ss_hot)
+     - 7.089 (tt)
+     - 7.225 (ff_cold)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - stability
+     - >= 1
+     - 1.016 (ss_cold)
+     - 1.016 (tt)
+     - 1.017 (ff_cold)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - bias_stability
+     - >= 45 deg
+     - 76.39 (ff_cold)
+     - 81.96 (tt)
+     - 85.47 (ss_hot)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - detector_step
+     - <= 1.5 dB
+     - 0.3288 (ss_cold)
+     - 0.3737 (tt)
+     - 0.3737 (tt)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - detector_step_mismatch
+     - <= 1.5 dB
+     - 0.3596 (tt sample 8)
+     - -
+     - 0.3911 (tt sample 6)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 8 runs
+   * - headroom
+     - >= 150 mV
+     - 177.5 (ss_cold)
+     - 177.5 (ss_cold)
+     - 177.5 (ss_cold)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - power
+     - <= 10 mW
+     - 8.913 (tt)
+     - 8.913 (tt)
+     - 8.913 (tt)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - function_typical
+     - >= 1
+     - 1 (tt)
+     - 1 (tt)
+     - 1 (tt)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - function
+     - >= 1
+     - 1 (tt)
+     - 1 (tt)
+     - 1 (tt)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - function_mismatch
+     - >= 1
+     - 1 (tt sample 1)
+     - -
+     - 1 (tt sample 1)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - model_s21
+     - <= 1 dB
+     - 0.0161 (tt)
+     - 0.0161 (tt)
+     - 0.0161 (tt)
+     - not judged in this run
+     - model fitted to extracted lna_core, lna_bias, lna_switch
+     - build/signoff/model_tt, 1 run
+   * - iip3
+     - >= -14 dBm
+     - -10.6 (tt)
+     - -10.6 (tt)
+     - -10.6 (tt)
+     - not judged in this run
+     - model fitted to extracted lna_core, lna_bias, lna_switch
+     - build/signoff/model_tt, 1 run
+   * - p1db
+     - >= -22 dBm
+     - -19.54 (tt)
+     - -19.54 (tt)
+     - -19.54 (tt)
+     - stretch, met
+     - model fitted to extracted lna_core, lna_bias, lna_switch
+     - build/signoff/model_tt, 1 run
+   * - logic_bench
+     - <= 0
+     - -
+     - -
+     - -
+     - not in this run
+     - -
+     - /work/ciclone2/build/signoff/lna
+   * - logic_reset
+     - <= 0
+     - -
+     - -
+     - -
+     - not in this run
+     - -
+     - /work/ciclone2/build/signoff/lna
+   * - flow_violations
+     - <= 0
+     - -
+     - -
+     - -
+     - not in this run
+     - -
+     - /work/ciclone2/build/signoff/lna
+   * - flow_setup_slack
+     - >= 0 ns
+     - -
+     - -
+     - -
+     - not in this run
+     - -
+     - /work/ciclone2/build/signoff/lna
+   * - flow_hold_slack
+     - >= 0 ns
+     - -
+     - -
+     - -
+     - not in this run
+     - -
+     - /work/ciclone2/build/signoff/lna
+   * - core_current
+     - <= 10 %
+     - 2.729 (tt)
+     - 2.729 (tt)
+     - 4.61 (ss_cold)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - core_current_mismatch
+     - <= 10 %
+     - 0.4256 (tt sample 7)
+     - -
+     - 5.609 (tt sample 1)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 8 runs
+   * - logic_drivers
+     - <= 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0 (tt)
+     - met
+     - schematic
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - function_mismatch_ss_hot
+     - >= 1
+     - 1 (ss_hot sample 1)
+     - -
+     - 1 (ss_hot sample 1)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - comparator_dead_path
+     - <= 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0 (tt)
+     - met
+     - schematic
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - comparator_small_step
+     - >= 1
+     - 1 (tt)
+     - 1 (tt)
+     - 1 (tt)
+     - met
+     - schematic
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - comparator_skew_mismatch
+     - >= 0
+     - 1.206 (tt sample 8)
+     - -
+     - 1.944 (tt sample 1)
+     - met
+     - schematic
+     - /work/ciclone2/build/signoff/lna, 8 runs
+   * - hold_droop
+     - <= 0.5
+     - 0.19 (ff_cold temp=85)
+     - 0.19 (ff_cold temp=85)
+     - 0.19 (ff_cold temp=85)
+     - met
+     - schematic
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - function_vddd_high
+     - >= 1
+     - 1 (tt vdd=1.08 vddd=1.32)
+     - 1 (tt vdd=1.08 vddd=1.32)
+     - 1 (tt vdd=1.08 vddd=1.32)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - function_vdd_high
+     - >= 1
+     - 1 (tt vdd=1.32 vddd=1.08)
+     - 1 (tt vdd=1.32 vddd=1.08)
+     - 1 (tt vdd=1.32 vddd=1.08)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 1 run
+   * - s22_high
+     - <= -10 dB
+     - -17.67 (tt)
+     - -17.67 (tt)
+     - -12.68 (ss_cold)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - s22_low
+     - <= -7 dB
+     - -11.82 (ss_cold)
+     - -10.64 (tt)
+     - -9.891 (ff_cold)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 4 runs
+   * - headroom_mismatch
+     - >= 150 mV
+     - 161.1 (ss_cold sample 1)
+     - -
+     - 174 (ss_cold sample 4)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 8 runs
+   * - nf_fast_hot
+     - <= 5 dB
+     - 3.804 (ff_cold temp=85 vdd=1.32)
+     - -
+     - 3.915 (ff_cold temp=85 vdd=1.08)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 2 runs
+   * - function_mismatch_ff_hot
+     - >= 1
+     - 1 (ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1)
+     - -
+     - 1 (ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1)
+     - met
+     - extracted lna_core, lna_bias, lna_switch
+     - /work/ciclone2/build/signoff/lna, 8 runs
+
+.. end generated: characteristics
+
+Figures in mV are hold_droop (differential droop over 1 us) and comparator_skew_mismatch
+(threshold towards fail). The function rows are 1 when the self-test of a whole-macro transient
+latches pass for a good part and fail for the two bad sequences of the system bench (no RF, and the
+tone raised by the nominal step in the low-gain phase).
+
+Gain states
+-----------
+
+Both gain states side by side. The band is 5.725 to 5.825 GHz, S21 is read at 5.775 GHz and NF is
+referred to a source at 290 K.
+
+.. begin generated: states
+
+.. list-table:: sparam and noise benches, extracted lna_core, lna_bias, lna_switch, run /work/ciclone2/build/signoff/lna
+   :header-rows: 1
+
+   * - Figure
+     - High gain, tt
+     - High gain, four corners
+     - Low gain, tt
+     - Low gain, four corners
+   * - S21 at 5.775 GHz (dB)
+     - 16.72
+     - 16.39 to 17.66
+     - 9.63
+     - 9.17 to 10.57
+   * - S11, worst in band (dB)
+     - -15.30
+     - -18.91 to -12.41
+     - -15.02
+     - -17.89 to -12.23
+   * - S22, worst in band (dB)
+     - -17.67
+     - -17.67 to -12.68
+     - -10.64
+     - -11.82 to -9.89
+   * - NF, worst in band (dB)
+     - 2.77
+     - 2.35 to 3.35
+     - 3.24
+     - 2.81 to 3.86
+   * - Gain step (dB)
+     - 7.09
+     - 6.97 to 7.23
+     - -
+     - -
+
+.. end generated: states
+
+.. figure:: img/sparam.png
+
+   Differential S-parameters of the sparam bench in both gain states at tt. The shaded strip is the
+   band.
+
+.. figure:: img/noise.png
+
+   Spot noise figure of the noise bench in both gain states at the four corners.
+
+Linearity
+---------
+
+The specification holds IIP3 and the input P1dB on the model, because a two-tone record is too long
+for a transistor run at every corner. The model's third-order term is fitted so that its IIP3 from
+one two-tone level at -30 dBm a tone matches the transistors' figure from the same level and fixture.
+IIP3 is then read from the intercept of the fundamental and third-order lines over five levels from
+-40 to -30 dBm a tone, with tones at 5.75 and 5.8 GHz. The transistors' single-level figure is shown
+beside it as the check.
+
+.. begin generated: linearity
+
+.. list-table:: model fitted to extracted lna_core, lna_bias, lna_switch, run build/signoff/model_tt
+   :header-rows: 1
+
+   * - High-gain state
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Model IIP3, five-level intercept (dBm)
+     - -10.6
+     - not in this run
+     - not in this run
+     - not in this run
+   * - Model IIP3, single level at -30 dBm (dBm)
+     - -10.5
+     - not in this run
+     - not in this run
+     - not in this run
+   * - Transistors' IIP3, single level at -30 dBm (dBm)
+     - -10.5
+     - not in this run
+     - not in this run
+     - not in this run
+   * - Model input P1dB (dBm)
+     - -19.5
+     - not in this run
+     - not in this run
+     - not in this run
+
+.. end generated: linearity
+
+.. figure:: img/two_tone.png
+
+   Two-tone output of the model in the high-gain state, with the slope-1 and slope-3 lines of the
+   intercept fit and the transistors' single-level IIP3.
+
+Detector and production test
+----------------------------
+
+Transfer
+~~~~~~~~
+
+The detector's followers run near weak inversion, so the level of det_out above its no-signal
+value grows close to the square of the output amplitude. Every level is read against det_out's own
+zero (V0), taken with the RF off, because the det_ref replica's offset is as large as the low-gain
+level. The detector bench reads the levels at -25 dBm in both states on the whole macro.
+
+.. begin generated: detector
+
+.. list-table:: detector bench, extracted lna_core, lna_bias, lna_switch, run /work/ciclone2/build/signoff/lna
+   :header-rows: 1
+
+   * - Detector bench at -25 dBm
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - High-gain level above zero (mV)
+     - 16.97
+     - 20.65
+     - 15.78
+     - 16.64
+   * - Low-gain level above zero (mV)
+     - 3.615
+     - 4.353
+     - 3.435
+     - 3.415
+   * - det_out zero less det_ref (mV)
+     - 0.0429
+     - 0.0461
+     - 0.0482
+     - 0.0374
+   * - S21 step (dB)
+     - 7.089
+     - 7.09
+     - 6.972
+     - 7.225
+   * - Step read from the levels (dB)
+     - 6.716
+     - 6.761
+     - 6.621
+     - 6.877
+   * - Step error (dB)
+     - 0.374
+     - 0.329
+     - 0.351
+     - 0.348
+
+.. end generated: detector
+
+.. figure:: img/detector.png
+
+   Detector level against input power. The lines are the model's fitted power law at the model's
+   small-signal S21, which leaves out compression. The circles are the model's own transient at
+   -25 dBm, and the crosses the detector bench on the transistors.
+
+Self-test
+~~~~~~~~~
+
+The sequencer is held in IDLE while test_en is low or rst_n is low, so the tester starts a sequence
+by raising test_en, or with a low pulse on rst_n while test_en is high. The sequencer then steps on
+each rising strobe edge. The tester's tone is -25 dBm at 5.775 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strobe
+     - Phase
+     - Gain
+     - Holds
+     - Tester
+   * - reset
+     - IDLE
+     - gain_high
+     - all three track the detector's hold node
+     - RF off
+   * - 1
+     - ZERO
+     - high
+     - all track
+     - RF off
+   * - 2
+     - HIGH
+     - high
+     - V0 held
+     - turns the tone on
+   * - 3
+     - LOW
+     - low
+     - VH held
+     - tone on
+   * - 4
+     - COMPARE
+     - low
+     - VL held and shared, the comparator fires half a period later
+     - turns the tone off after this strobe
+   * - 5
+     - DONE
+     - gain_high
+     - all track
+     - reads test_pass and test_done
+
+The comparator is clocked on the falling strobe edge after strobe 4, and test_pass is latched on
+strobe 5 while the comparator still holds its decision. The system bench drives the sequence as
+below, and these are the only timings that have been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Tester timing
+     - Value
+   * - Strobe period
+     - 40 ns, at most 1 us
+   * - Strobe duty cycle and edges
+     - 50 %, 100 ps from a 50-ohm driver
+   * - rst_n low pulse before strobe 1
+     - 10 ns and 45 ns, each ending 10 ns before strobe 1
+   * - Tone on, after strobe 2
+     - 2 ns
+   * - Tone off, after strobe 4
+     - 2 ns
+   * - test_pass and test_done read, after strobe 5
+     - 20 ns
+
+The strobe period must be at most 1 us, because the held levels droop during the sequence (the
+hold_droop row). Slow DC readings of det_out must therefore be taken outside the sequence, with
+test_en low. The comparator decides pass when (VH + V0)/2 is above VL. Under the detector's square
+law this is a gain step above about 3.5 dB, at every corner and input level. The comparator is
+skewed towards fail, so equal levels, as a dead signal path gives, latch fail.
+
+The pass bit checks the gain switch and the signal chain. It does not see a dead half of the core,
+which lowers S21 by about 6 dB but keeps the step. The tester therefore screens the absolute
+high-gain level from det_out against V0, with test_en low, gain_high at 1 and the tone on. A dead
+half lowers that level to about a quarter. The project sets no limit for this screen, so the
+detector bench's high-gain levels in the table above are the reference for one. The same readings in
+the low-gain state give the step itself, 10 log10((VH - V0)/(VL - V0)), which the detector_step row
+holds within 1.5 dB of the S21 step.
+
+Behavioural model
+-----------------
+
+The Verilog-A model ``model/itabi_lna.va`` (module itabi_lna) is compiled by OpenVAF with
+``make model`` into ``build/itabi_lna.osdi``. Its parameters are fitted by the model bench
+(``benches/model_bench.py``) from transistor runs of the macro at the same corner, with the drawn
+cells extracted. The bench writes the fitted card to ``RUN/spec/model/CORNER/model_params.spice``
+and the same values to ``model_parameters.txt`` beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pin
+     - Function
+   * - rf_inp, rf_inn
+     - differential input
+   * - rf_outp, rf_outn
+     - differential output
+   * - gain_high
+     - gain state, switching about vddd/2
+   * - det_out
+     - detector level, det_zero plus the level, through r_det
+   * - vdd, vddd, vss
+     - supplies and ground. vdd draws i_supply, and vddd sets the gain_high threshold
+
+The model has no det_ref, iref or self-test pins. It is a model of the amplifier and its detector,
+for system simulation of a receiver in which the macro runs in normal operation.
+
+The model is loaded into ngspice with ``osdi build/itabi_lna.osdi`` in ``.spiceinit`` (as signoff
+does), or with ``pre_osdi build/itabi_lna.osdi`` in a ``.control`` section. An instance takes the
+fitted card of its corner::
+
+   .include build/signoff/lna/spec/model/tt/model_params.spice
+   ndut rf_inp rf_inn rf_outp rf_outn gain_high det_out vdd vddd vss itabi_lna_fit
+
+The model holds:
+
+- A series R, L and parallel tank in front of the input capacitance, whose voltage drives the
+  transconductance, fitted to the transistors' differential input reflection from 5.0 to 6.6 GHz.
+- One transconductance and one output network (shunt G and C with a series R, L, C branch) for each
+  gain state, fitted to the output reflection and to S21 at 5.775 GHz.
+- A third-order term on the gate voltage (k3) and a tanh limit of the output current (i_limit),
+  which share the compressive coefficient equally.
+- A white noise source in series with the input, fitted to the high-gain input noise at 5.775 GHz.
+  ngspice 45 reads no noise from the model's output source, so the low-gain NF is not fitted.
+- A detector that averages the square of the differential output over square_tau, gives det_gain
+  times the amplitude to the power det_power, and settles with det_tau. It is fitted to the
+  detector's levels at the output amplitudes of -25 dBm in both states, from a run of the detector
+  path alone.
+
+Note that the model is fitted in band. It does not model the common mode or the response far from
+5.775 GHz, so out-of-band stability is judged on the transistors alone (the stability row).
+
+Model against transistors, at each corner where the model bench ran:
+
+.. begin generated: agreement
+
+.. list-table:: model fitted to extracted lna_core, lna_bias, lna_switch, run build/signoff/model_tt
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - S21 high gain, model (dB)
+     - 16.7
+     - not in this run
+     - not in this run
+     - not in this run
+   * - S21 high gain, transistors (dB)
+     - 16.72
+     - not in this run
+     - not in this run
+     - not in this run
+   * - Gain step, model (dB)
+     - 7.108
+     - not in this run
+     - not in this run
+     - not in this run
+   * - Gain step, transistors (dB)
+     - 7.089
+     - not in this run
+     - not in this run
+     - not in this run
+   * - NF high gain, model (dB)
+     - 2.75
+     - not in this run
+     - not in this run
+     - not in this run
+   * - NF high gain, transistors (dB)
+     - 2.77
+     - not in this run
+     - not in this run
+     - not in this run
+   * - NF low gain, model (dB)
+     - 2.97
+     - not in this run
+     - not in this run
+     - not in this run
+   * - NF low gain, transistors (dB)
+     - 3.24
+     - not in this run
+     - not in this run
+     - not in this run
+   * - Detector step, model (dB)
+     - 6.804
+     - not in this run
+     - not in this run
+     - not in this run
+   * - Detector step, transistors (dB)
+     - 6.706
+     - not in this run
+     - not in this run
+     - not in this run
+
+.. end generated: agreement
+
+Model parameters per corner:
+
+.. begin generated: parameters
+
+.. list-table:: model fitted to extracted lna_core, lna_bias, lna_switch, run build/signoff/model_tt
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - ``r_in`` (ohm)
+     - 40.47
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``l_in`` (nH)
+     - 5.52
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``c_in`` (fF)
+     - 99.65
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``g_tank`` (mS)
+     - 18.28
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``c_tank`` (pF)
+     - 2.419
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``l_tank`` (nH)
+     - 0.3
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``gm_high`` (mS)
+     - 44.16
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``gm_low`` (mS)
+     - 20.15
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``k3`` (1/V^2)
+     - -4.721
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``i_limit`` (mA)
+     - 11.73
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``g_out_high`` (mS)
+     - 1.204
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``c_out_high`` (fF)
+     - 135.1
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``r_branch_high`` (ohm)
+     - 62.53
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``l_branch_high`` (nH)
+     - 8.757
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``c_branch_high`` (fF)
+     - 111.8
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``g_out_low`` (mS)
+     - 4.303
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``c_out_low`` (fF)
+     - 139.7
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``r_branch_low`` (ohm)
+     - 188.4
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``l_branch_low`` (nH)
+     - 8.921
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``c_branch_low`` (fF)
+     - 134.7
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``noise_in`` (nV/sqrt(Hz))
+     - 1.317
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``i_supply`` (mA)
+     - 7.427
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``det_zero`` (mV)
+     - 743.6
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``det_gain`` (V at 1 V)
+     - 0.5236
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``det_power``
+     - 1.892
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``det_tau`` (ns)
+     - 4.069
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``square_tau`` (ns)
+     - 1
+     - not in this run
+     - not in this run
+     - not in this run
+   * - ``r_det`` (ohm)
+     - 1
+     - not in this run
+     - not in this run
+     - not in this run
+
+.. end generated: parameters
+
+Layout
+------
+
+The core, bias and switch are drawn by one KLayout script each (``layout/``), which places the
+kit's PCells and draws the wiring. The inductors, the detector, the holds, the comparator and the
+logic are not drawn. The core's two halves mirror each other about one axis, with 29 two-finger
+instances of M1 and of M2 in a row each and a substrate tie row between the rows. The bias holds
+its replica units, PMOS copies and mirrors in common-centroid rows with dummies at their ends, and
+the switch keeps its PMOS and both rppd arms symmetric between the two drains. The sizes below are
+measured on the GDS that the run extracted.
+
+.. begin generated: layout
+
+.. list-table:: extracted GDS of run /work/ciclone2/build/signoff/lna
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - lna_core
+     - 160.8 x 84.0
+     - 13511
+   * - lna_bias
+     - 120.7 x 106.2
+     - 12822
+   * - lna_switch
+     - 48.0 x 49.0
+     - 2352
+
+.. end generated: layout
+
+Each cell has its own signoff configuration (``signoff/lna_core.toml``, ``lna_bias.toml``,
+``lna_switch.toml``) with the kit's DRC deck, LVS against its schematic and one locked row on that
+cell alone. DRC runs without the antenna and density rules. ``layout/rules.py`` measures the kit's
+LU.b rule and the wide-metal spacing rules on the three GDS files. The extraction is capacitance
+only.
+
+.. figure:: img/layout_lna_core.png
+
+   lna_core, both halves of the amplifier.
+
+.. figure:: img/layout_lna_bias.png
+
+   lna_bias, the replica-mirror bias with its OTA.
+
+.. figure:: img/layout_lna_switch.png
+
+   lna_switch, the gain-switch shunt, the output re-match and the output resistors.
