@@ -1,6 +1,7 @@
 import argparse
 import io
 import os
+import shutil
 import sys
 import tempfile
 import textwrap
@@ -29,13 +30,12 @@ DPI = 100
 
 
 def save(figure, path: Path) -> None:
-    # A palette of 64 colours keeps every picture near 50 kB
+    # A palette of 64 colours keeps each picture near 20 kB
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI)
     plt.close(figure)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
-    print(f"wrote {shown(path)} ({path.stat().st_size // 1024} kB)")
 
 
 def heading(figure, *lines: str) -> None:
@@ -203,13 +203,21 @@ def main() -> int:
     try:
         if arguments.corner not in model_corners(model_run):
             raise RunError(f"{shown(model_run)}: no model bench at {arguments.corner}")
-        arguments.output.mkdir(parents=True, exist_ok=True)
-        plot_sparam(arguments.run, arguments.corner, arguments.output)
-        plot_noise(arguments.run, arguments.output)
-        plot_two_tone(model_run, arguments.corner, arguments.output)
-        plot_detector(arguments.run, model_run, arguments.corner, arguments.output)
-        for cell in CELLS:
-            plot_layout(arguments.gds / f"{cell}.gds", arguments.output)
+
+        # Every picture is drawn first, so that a failed input leaves the old set whole
+        with tempfile.TemporaryDirectory() as folder:
+            drawn = Path(folder)
+            plot_sparam(arguments.run, arguments.corner, drawn)
+            plot_noise(arguments.run, drawn)
+            plot_two_tone(model_run, arguments.corner, drawn)
+            plot_detector(arguments.run, model_run, arguments.corner, drawn)
+            for cell in CELLS:
+                plot_layout(arguments.gds / f"{cell}.gds", drawn)
+
+            arguments.output.mkdir(parents=True, exist_ok=True)
+            for picture in sorted(drawn.glob("*.png")):
+                shutil.copy(picture, arguments.output / picture.name)
+                print(f"wrote {shown(arguments.output / picture.name)} ({picture.stat().st_size // 1024} kB)")
     except Exception as error:
         print(f"plots: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
