@@ -600,22 +600,22 @@ beside it as the check.
      - ss_hot
      - ff_cold
    * - Model IIP3, five-level intercept (dBm)
-     - -10.6
+     - -10.60
      - not in this run
      - not in this run
      - not in this run
    * - Model IIP3, single level at -30 dBm (dBm)
-     - -10.5
+     - -10.49
      - not in this run
      - not in this run
      - not in this run
    * - Transistors' IIP3, single level at -30 dBm (dBm)
-     - -10.5
+     - -10.47
      - not in this run
      - not in this run
      - not in this run
    * - Model input P1dB (dBm)
-     - -19.5
+     - -19.54
      - not in this run
      - not in this run
      - not in this run
@@ -654,30 +654,30 @@ level. The detector bench reads the levels at -25 dBm in both states on the whol
      - 15.78
      - 16.64
    * - Low-gain level above zero (mV)
-     - 3.615
-     - 4.353
-     - 3.435
-     - 3.415
+     - 3.61
+     - 4.35
+     - 3.43
+     - 3.42
    * - det_out zero less det_ref (mV)
-     - 0.0429
-     - 0.0461
-     - 0.0482
-     - 0.0374
+     - 0.043
+     - 0.046
+     - 0.048
+     - 0.037
    * - S21 step (dB)
-     - 7.089
      - 7.09
-     - 6.972
-     - 7.225
+     - 7.09
+     - 6.97
+     - 7.23
    * - Step read from the levels (dB)
-     - 6.716
-     - 6.761
-     - 6.621
-     - 6.877
+     - 6.72
+     - 6.76
+     - 6.62
+     - 6.88
    * - Step error (dB)
-     - 0.374
-     - 0.329
-     - 0.351
-     - 0.348
+     - 0.37
+     - 0.33
+     - 0.35
+     - 0.35
 
 .. end generated: detector
 
@@ -837,7 +837,7 @@ Model against transistors, at each corner where the model bench ran:
      - ss_hot
      - ff_cold
    * - S21 high gain, model (dB)
-     - 16.7
+     - 16.70
      - not in this run
      - not in this run
      - not in this run
@@ -847,12 +847,12 @@ Model against transistors, at each corner where the model bench ran:
      - not in this run
      - not in this run
    * - Gain step, model (dB)
-     - 7.108
+     - 7.11
      - not in this run
      - not in this run
      - not in this run
    * - Gain step, transistors (dB)
-     - 7.089
+     - 7.09
      - not in this run
      - not in this run
      - not in this run
@@ -877,12 +877,12 @@ Model against transistors, at each corner where the model bench ran:
      - not in this run
      - not in this run
    * - Detector step, model (dB)
-     - 6.804
+     - 6.80
      - not in this run
      - not in this run
      - not in this run
    * - Detector step, transistors (dB)
-     - 6.706
+     - 6.71
      - not in this run
      - not in this run
      - not in this run

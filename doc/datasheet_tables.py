@@ -300,8 +300,8 @@ def characteristics(specs, run, model_run, values: dict, report: dict, model_rep
 
 def corner_table(heading: str, quantities, figures: dict, title: str) -> list[str]:
     rows = []
-    for label, key, digits in quantities:
-        rows.append([label] + [number(figures[corner][key], digits) if corner in figures else ABSENT
+    for label, key, decimals in quantities:
+        rows.append([label] + [f"{figures[corner][key]:.{decimals}f}" if corner in figures else ABSENT
                                for corner in CORNERS])
     return rst_table([heading, *CORNERS], rows, title=title)
 
@@ -337,38 +337,38 @@ def states_table(run) -> list[str]:
 def detector_table(run) -> list[str]:
     figures = {corner: detector_levels(run, corner) for corner in CORNERS}
     return corner_table("Detector bench at -25 dBm", (
-        ("High-gain level above zero (mV)", "high_level_mv", 4),
-        ("Low-gain level above zero (mV)", "low_level_mv", 4),
+        ("High-gain level above zero (mV)", "high_level_mv", 2),
+        ("Low-gain level above zero (mV)", "low_level_mv", 2),
         ("det_out zero less det_ref (mV)", "ref_offset_mv", 3),
-        ("S21 step (dB)", "s21_step_db", 4),
-        ("Step read from the levels (dB)", "read_step_db", 4),
-        ("Step error (dB)", "step_error_db", 3),
+        ("S21 step (dB)", "s21_step_db", 2),
+        ("Step read from the levels (dB)", "read_step_db", 2),
+        ("Step error (dB)", "step_error_db", 2),
     ), figures, origin(run, ("detector",), CORNERS))
 
 
 def linearity_table(model_run) -> list[str]:
     figures = {corner: model_figures(model_run, corner) for corner in model_corners(model_run)}
     return corner_table("High-gain state", (
-        ("Model IIP3, five-level intercept (dBm)", "iip3_dbm", 3),
-        ("Model IIP3, single level at -30 dBm (dBm)", "model_iip3_single_dbm", 3),
-        ("Transistors' IIP3, single level at -30 dBm (dBm)", "transistor_iip3_single_dbm", 3),
-        ("Model input P1dB (dBm)", "p1db_in_dbm", 3),
+        ("Model IIP3, five-level intercept (dBm)", "iip3_dbm", 2),
+        ("Model IIP3, single level at -30 dBm (dBm)", "model_iip3_single_dbm", 2),
+        ("Transistors' IIP3, single level at -30 dBm (dBm)", "transistor_iip3_single_dbm", 2),
+        ("Model input P1dB (dBm)", "p1db_in_dbm", 2),
     ), figures, model_origin(model_run, figures))
 
 
 def agreement_table(model_run) -> list[str]:
     figures = {corner: model_figures(model_run, corner) for corner in model_corners(model_run)}
     return corner_table("Figure", (
-        ("S21 high gain, model (dB)", "model_s21_high_db", 4),
-        ("S21 high gain, transistors (dB)", "transistor_s21_high_db", 4),
-        ("Gain step, model (dB)", "model_gain_step_db", 4),
-        ("Gain step, transistors (dB)", "transistor_gain_step_db", 4),
-        ("NF high gain, model (dB)", "model_nf_high_db", 3),
-        ("NF high gain, transistors (dB)", "transistor_nf_high_db", 3),
-        ("NF low gain, model (dB)", "model_nf_low_db", 3),
-        ("NF low gain, transistors (dB)", "transistor_nf_low_db", 3),
-        ("Detector step, model (dB)", "model_detector_step_db", 4),
-        ("Detector step, transistors (dB)", "transistor_detector_step_db", 4),
+        ("S21 high gain, model (dB)", "model_s21_high_db", 2),
+        ("S21 high gain, transistors (dB)", "transistor_s21_high_db", 2),
+        ("Gain step, model (dB)", "model_gain_step_db", 2),
+        ("Gain step, transistors (dB)", "transistor_gain_step_db", 2),
+        ("NF high gain, model (dB)", "model_nf_high_db", 2),
+        ("NF high gain, transistors (dB)", "transistor_nf_high_db", 2),
+        ("NF low gain, model (dB)", "model_nf_low_db", 2),
+        ("NF low gain, transistors (dB)", "transistor_nf_low_db", 2),
+        ("Detector step, model (dB)", "model_detector_step_db", 2),
+        ("Detector step, transistors (dB)", "transistor_detector_step_db", 2),
     ), figures, model_origin(model_run, figures))
 
 

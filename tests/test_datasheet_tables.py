@@ -159,6 +159,12 @@ def test_model_parameters_missing_fail(tmp_path):
         tables.model_parameters(tmp_path)
 
 
+def test_corner_table_marks_absent_corners():
+    rows = rows_of(tables.linearity_table(RUN))
+    assert rows["Model IIP3, five-level intercept (dBm)"][1:] == ["-10.60"] + ["not in this run"] * 3
+    assert rows["Transistors' IIP3, single level at -30 dBm (dBm)"][1] == "-10.47"
+
+
 # SPLICING
 
 def test_splice_replaces_between_marks():
@@ -171,3 +177,4 @@ def test_splice_replaces_between_marks():
 def test_splice_without_marks_fails():
     with pytest.raises(tables.RunError, match="layout"):
         tables.splice("Intro\n.. begin generated: layout\n", "layout", ["x"])
+
