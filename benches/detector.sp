@@ -54,6 +54,9 @@ set num_threads=1
 save det_out det_ref xdut.det_hold @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] @n.xdut.xdet.xfn.nsg13_lv_nmos[ids]
 + @n.xdut.xdet.xfr.nsg13_lv_nmos[ids] @n.xdut.xdet.xbp0.nsg13_lv_pmos[ids]
 + @n.xdut.xdet.xbp1.nsg13_lv_pmos[ids] @n.xdut.xdet.xbp2.nsg13_lv_pmos[ids]
+* Trapezoidal integration, as in the system bench. Gear at 8 ps steps read both levels 4 % lower,
+* most likely from its numerical damping of the Q-10 tanks, and took 47 % more steps.
+option method=trap
 tran 8p 100n 0 8p
 rusage time
 meas tran v0 avg v(det_out) from=5n to=10n

@@ -91,12 +91,14 @@ set num_threads=1
 
 * TIME STEP
 * Any XSPICE device makes ngspice cut trtol from 7 to 1, which takes seven times the steps
-* while the carrier runs, so xtrtol restores the default of the other benches. Trapezoidal
+* while the carrier runs. xtrtol sets it to 14: against 7, on the extracted cells at tt, this
+* took 26 % fewer steps through the first burst and read VH - V0 on the hold node 1.5 % lower
+* (20.81 against 21.13 mV), and 28 read it 4.9 % lower. Trapezoidal
 * integration takes 40 % fewer steps than gear through the RF bursts, and the detector
 * levels and comparator inputs agree with a gear run within 2 %. Steps outside the bursts
 * are bounded by tmax alone. The default sparse solver stays: KLU was about 25 % faster, but
 * with the core extracted it found no operating point at ss with bcs passives at -20 C.
-set xtrtol=7
+set xtrtol=14
 option method=trap
 save v(test_pass) v(test_done) v(xdut.xrf.det_hold) v(xdut.xrf.cmp_p) v(xdut.xrf.cmp_n) v(vddd)
 tran 10p 690n 0 500p

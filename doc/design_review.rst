@@ -26,7 +26,8 @@ First review
      - Ratiometric decision, (VH + V0)/2 against VL from matched held capacitors with a 2:1 ratio
        of unit capacitors, so the pass line sits near a 3.5 dB step at every corner.
      - system bench at every corner and over mismatch (function, function_mismatch); the planted
-       fault weak_gain_switch (step near 2 dB) must fail function_typical
+       fault weak_gain_switch (step near 2 dB) fails gain_step in CI, and one system run with it
+       on the extracted cells at tt read function_typical 0
    * - R2
      - The det_ref replica's offset (sigma near 4 mV) is as large as the low-gain level, so a
        step read against det_ref can be 1.6 dB off.
@@ -123,7 +124,8 @@ Second review
      - Lowers test coverage
      - The comparator is skewed towards fail, and selftest_pass is 1 only if the good sequence
        passes and the no-RF and equal-level sequences both latch fail.
-     - system bench at every corner and over mismatch; the planted fault weak_gain_switch
+     - system bench at every corner and over mismatch, whose no-RF and equal-level sequences
+       must latch fail
    * - C5
      - At ss_hot the comparator's offset is as large as the decision voltage, and the mismatch
        samples run only at tt.

@@ -125,7 +125,8 @@ and the two supply splits at tt ran with it from the start.
 
 `signoff` is the sign-off tool that this project needs; it is installed on the machine and not part
 of the project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. The set-up needs
-the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and Python 3 with the packages in
+the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog, Verilator, OpenROAD-flow-scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`) and Python 3 with the packages in
 `requirements.txt` (ngspice's raw files are read through spicelib's RawRead, S-parameters are
 reduced with scikit-rf, and `layout/rules.py` reads GDS with the klayout package). The layout scripts
 run in KLayout's own Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), which loads the kit's
@@ -140,6 +141,10 @@ PCells.
 | `.ci/run` | installs what the project uses (a Python venv with `requirements.txt`) and runs `make test` |
 | `signoff sim signoff/lna.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make crossings` | outside CI: each block's shortest bench and the system bench at the crossings of the specified ranges, written to `doc/crossings.rst` |
+| `make model` | compiles `model/itabi_lna.va` with OpenVAF into `build/itabi_lna.osdi` (part of `make all`) |
+| `make logic` | the sequencer's self-checking bench (Verilator) and its reset test (Icarus) |
+| `make flow` | the stock OpenROAD flow of `lna_selftest` on ihp-sg13g2 into `build/flow/` |
+| `make plots RUN=build/signoff/lna` | outside CI: the datasheet's plots and tables from one signoff run (needs matplotlib) |
 
 ## Benches
 
@@ -204,6 +209,44 @@ The strobe period must be at most 1 us: over that time the held levels droop by 
 at ff and 85 C, mostly through gate tunnelling into the comparator's large input pair (hold bench).
 Slow DC readings of det_out are therefore taken outside the sequence, with test_en low.
 
+## Model, sequencer bench and flow
+
+`model/itabi_lna.va` is a Verilog-A model of the macro's RF path and detector, compiled by OpenVAF and
+loaded by signoff through `[spice] osdi`. It holds an input loop and tank that give the input match, a
+transconductance per gain state with a third-order term and a soft limit into an output tank, one
+input noise source, and the detector's transfer as a power law of the output amplitude with its
+settling. The model bench (`benches/model_bench.py`) fits it at each corner from runs of the extracted
+transistors of that corner: S-parameters in both states, `.noise`, a short detector run at -25 dBm and a
+20 ns coherent two-tone transient at -30 dBm per tone (5.75 and 5.8 GHz, on 50 MHz bins), whose IM3
+bins set the third-order term. It then simulates the model and prints s21_error_db, iip3_dbm (intercept
+of the slope-1 and slope-3 lines of a five-level two-tone sweep from -40 to -30 dBm per tone),
+p1db_in_dbm, and, for the record, the model's NF, gain step and detector step beside the transistors',
+and the transistors' single-level IIP3. The fitted card is written to
+`RUN/spec/model/CORNER/model_params.spice`, and `doc/datasheet.rst` says how to use it.
+
+The logic bench (`benches/logic_bench.py`) runs two simulations of `rtl/lna_selftest.sv`. The
+self-checking testbench `tb/lna_selftest_tb.sv` (Verilator, `--binary --timing`) puts the sequencer
+around a model of the detector path, whose hold levels, S21, gain step and comparator skew are typed in
+from the tt runs of an earlier whole CI run, each with its bench named beside it. It runs a good part, a
+part at the detector's own step, a dead chain, a 3 dB step and equal levels at strobe periods of 40 ns
+and 1 us, rst_n and test_en dropped in each phase, strobes with test_en low, and gain_high toggled
+during and after the sequence. Every output is compared with the phase table after every strobe edge,
+and each mismatch counts as a failure. The reset test `tb/lna_selftest_reset_tb.sv` (Icarus) powers up
+with every input and flop unknown, holds rst_n low or test_en low, and counts the outputs that are X or
+Z after each strobe edge.
+
+`flow/run.sh` runs the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the sequencer into
+`build/flow/`, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5 % derate
+early and late, strobe as the clock at 40 ns, and rst_n, test_en, gain_high and cmp_q as asynchronous
+inputs (`flow/lna_selftest/constraint.sdc`). The die is 130 um square with a 90 um core, because the
+stock power grid needs a core wider than about 80 um for its TopMetal straps. The flow bench prints
+the routing DRC markers, the KLayout DRC errors and the antenna violations left by the flow as
+violations, and the worst setup and hold slack of both corners. The platform's minimal KLayout deck
+also reports the layer-density rules (Metal1 to TopMetal2, active and gate-poly fill), which hold on
+the whole chip after its fill and cannot be met by a 130 um block alone. The bench prints their count
+as density_errors and leaves them out of violations. The flow's own `make lvs` target fails as
+installed, so it is not run, and the sequencer's LVS is not checked.
+
 ## Layout
 
 The core, bias and switch are drawn by one KLayout script each (`layout/`), which places the kit's
@@ -235,8 +278,11 @@ row with that cell alone extracted and ended SIGNOFF PASS. The planted layout fa
 | `cells/` | one SPICE subcircuit a block, hand-written except `lna_core.spice`, which `cells/lna_core.py` types out; `lna_amp`, `lna_rf` and `itabi_lna` are the levels above the leaf cells |
 | `rtl/lna_selftest.sv` | the self-test sequencer |
 | `layout/` | one KLayout script a drawn cell (`lna_core.py`, `lna_bias.py`, `lna_switch.py`) on the shared `kit.py`, and `rules.py`, which measures two of the kit's rules on their GDS |
-| `benches/` | ngspice decks, fixtures, the two post scripts and `crossings.py` (`make crossings`) |
-| `lna_meas/` | raw-file reader, mixed-mode reduction, mu, band picks and noise figure |
+| `benches/` | ngspice decks, fixtures, the two post scripts, the model bench (`model_bench.py` and its decks), the logic bench (`logic_bench.py`) and `crossings.py` (`make crossings`) |
+| `lna_meas/` | raw-file reader, mixed-mode reduction, mu, band picks, noise figure, and the two-tone FFT bins and intercepts (`spectrum.py`) |
 | `tests/` | pytest cases for the measurement code, the layout rule script and the kit check; `tests/faults/` holds the planted faults |
 | `signoff/` | `lna.toml`, one configuration for each drawn cell (`lna_core.toml`, `lna_bias.toml`, `lna_switch.toml`), the copied limits and `pending` |
-| `doc/` | design review, design notes, the crossings record and the results-table script |
+| `model/` | the Verilog-A model `itabi_lna.va` and its fit (`fit.py`) |
+| `tb/` | the sequencer's self-checking testbench and its reset test |
+| `flow/` | the OpenROAD flow of the sequencer: `lna_selftest/config.mk`, its SDC, `run.sh` and the figures script |
+| `doc/` | the datasheet (`datasheet.rst`, with `plots.py`, `datasheet_tables.py` and `img/`), design review, design notes, the crossings record and the results-table script |
