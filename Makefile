@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout model layout-rules test sim crossings clean
+.PHONY: all rtl layout model layout-rules test sim crossings linearity clean
 
 all: rtl layout model
 
@@ -64,6 +64,12 @@ sim: all
 # Outside CI. Writes doc/crossings.rst, and exits non-zero on any missed row, fallback or failed run.
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# LINEARITY OF THE MODEL AGAINST THE TRANSISTORS
+# Outside CI. Five two-tone levels at each locked corner, at most three ngspice runs at once.
+# Writes doc/linearity.rst, and exits non-zero on any failed run.
+linearity: all
+	$(PYTHON) benches/linearity.py
 
 clean:
 	rm -rf build

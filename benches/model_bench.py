@@ -1,3 +1,4 @@
+import fcntl
 import json
 import math
 import os
@@ -5,6 +6,8 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +37,7 @@ COMPRESSION_DBM = (-40.0, *range(-30, -9))
 DETECTOR_CURVE_DBM = tuple(float(level) for level in range(-40, -19))
 NOISE_UNIT = 1e-9  # V/sqrt(Hz), calibration run
 SQUARE_TAU = 1e-9  # s, the model's own averaging of the output square
+SWEEP_DBM = (-40.0, -35.0, -30.0, -25.0, -20.0)  # per tone, MODEL_SWEEP=full only
 STEP_START = 10e-9 + math.floor(45e-9 * CENTRE + 0.5) / CENTRE  # s, as in model_detector.sp
 
 MODEL_INSTANCE = ("ndut rf_inp rf_inn rf_outp rf_outn gain_hi det_out vdd vddd 0 itabi_lna_fit\n"
@@ -88,9 +92,10 @@ class Decks:
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
         (folder / "run.sp").write_text(text)
-        start = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        self.times[name] = time.monotonic() - start
+        with ngspice_slot():
+            start = time.monotonic()
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+            self.times[name] = time.monotonic() - start
         log = result.stdout + result.stderr
         (folder / "run.log").write_text(log)
         failed = re.search(r"^(Error|.*[Aa]borted|.*[Tt]imestep too small|.*no such vector|.*failed).*$",
@@ -99,6 +104,33 @@ class Decks:
             reason = failed.group(0) if failed else f"exit {result.returncode}"
             raise BenchError(f"{name}: ngspice failed ({reason}), see {folder / 'run.log'}")
         return log
+
+
+@contextmanager
+def ngspice_slot():
+    # Runs of several benches share the lock files in MODEL_SWEEP_SLOTS, one ngspice run per file.
+    folder = os.environ.get("MODEL_SWEEP_SLOTS")
+    if not folder:
+        yield
+        return
+    slots = sorted(Path(folder).glob("slot_*"))
+    if not slots:
+        raise BenchError(f"no slot_* lock files in {folder}")
+    while True:
+        for path in slots:
+            handle = path.open("a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(1.0)
 
 
 def echoed(log: str, name: str) -> float:
@@ -164,11 +196,70 @@ def transistor_runs(decks: Decks, kelvin: float) -> dict:
         "tau": settling_time_constant(plot["time"], plot["v(det_out)"], STEP_START, 90e-9),
     }
 
-    decks.run("twotone", decks.prepare("model_twotone.sp", params={
-        "emf_low": emf(TWO_TONE_DBM), "emf_high": emf(TWO_TONE_DBM)}))
-    tones = two_tone(tone_spectrum(decks.folder / "twotone" / "twotone.raw"), *TONES)
+    if full_sweep():
+        out["sweep"] = transistor_sweep(decks)
+        tones = out["sweep"][TWO_TONE_DBM]
+        if isinstance(tones, str):
+            raise BenchError(f"the fit's own level failed: {tones}")
+    else:
+        decks.run("twotone", decks.prepare("model_twotone.sp", params={
+            "emf_low": emf(TWO_TONE_DBM), "emf_high": emf(TWO_TONE_DBM)}))
+        tones = two_tone(tone_spectrum(decks.folder / "twotone" / "twotone.raw"), *TONES)
     out["iip3_single"] = single_level_iip3(TWO_TONE_DBM, tones)
     return out
+
+
+# FULL SWEEP
+
+def full_sweep() -> bool:
+    mode = os.environ.get("MODEL_SWEEP", "")
+    if mode not in ("", "full"):
+        raise BenchError(f"MODEL_SWEEP={mode!r} is neither empty nor full")
+    return mode == "full"
+
+
+def level_name(level: float) -> str:
+    return f"twotone_{'m' if level < 0 else 'p'}{abs(level):g}".replace(".", "p")
+
+
+def transistor_sweep(decks: Decks) -> dict:
+    # One run per level, in parallel. A failed level is kept as its error text, so that the
+    # other levels are still measured and the record names it.
+    # The fifth-order products sit on the bins next to the IM3 bins, so they show how far the
+    # tones' own skirts reach there.
+    low, high = TONES
+    fifth = {}
+
+    def one(level):
+        name = level_name(level)
+        try:
+            decks.run(name, decks.prepare("model_twotone.sp", params={"emf_low": emf(level), "emf_high": emf(level)}))
+            spec = tone_spectrum(decks.folder / name / "twotone.raw")
+            fifth[level] = max(spec.at(3 * low - 2 * high), spec.at(3 * high - 2 * low))
+            return two_tone(spec, *TONES)
+        except Exception as error:
+            return f"{name}: {type(error).__name__}: {error}"
+
+    with ThreadPoolExecutor(max_workers=len(SWEEP_DBM)) as pool:
+        results = list(pool.map(one, SWEEP_DBM))
+    SWEEP_RECORD["transistors"] = [tone_record(level, result) for level, result in zip(SWEEP_DBM, results)]
+    for entry in SWEEP_RECORD["transistors"]:
+        if "error" not in entry:
+            entry["fifth_dbm"] = float(dbm(fifth[entry["input_dbm"]], SOURCE_RESISTANCE))
+    return dict(zip(SWEEP_DBM, results))
+
+
+def tone_record(level: float, result) -> dict:
+    if isinstance(result, str):
+        return {"input_dbm": level, "error": result}
+    return {"input_dbm": level,
+            "fundamental_dbm": float(dbm(result.fundamental, SOURCE_RESISTANCE)),
+            "intermod_dbm": float(dbm(result.intermod, SOURCE_RESISTANCE)),
+            "lower_intermod_dbm": float(dbm(result.lower_intermod, SOURCE_RESISTANCE)),
+            "upper_intermod_dbm": float(dbm(result.upper_intermod, SOURCE_RESISTANCE))}
+
+
+SWEEP_RECORD: dict = {}
 
 
 def centre_inoise(folder: Path, state: str) -> float:
@@ -218,14 +309,31 @@ def main() -> int:
         folder = Path(os.environ["SIGNOFF_DIR"])
         decks = Decks(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + ZERO_CELSIUS
+        full = full_sweep()
+        if full:
+            SWEEP_RECORD.update(corner=os.environ.get("SIGNOFF_CORNER", ""), netlist=os.environ["SIGNOFF_NETLIST"],
+                                levels_dbm=list(SWEEP_DBM), fit_level_dbm=TWO_TONE_DBM)
         figures = bench(decks, kelvin)
     except Exception as error:
         print(f"model_bench: {type(error).__name__}: {error}", file=sys.stderr)
+        if SWEEP_RECORD:
+            SWEEP_RECORD["error"] = f"{type(error).__name__}: {error}"
+            write_sweep(folder)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    if full:
+        write_sweep(folder)
+        failed = [entry["error"] for entry in SWEEP_RECORD["transistors"] + SWEEP_RECORD["model"] if "error" in entry]
+        for error in failed:
+            print(f"model_bench: {error}", file=sys.stderr)
+        return 1 if failed else 0
     return 0
+
+
+def write_sweep(folder: Path) -> None:
+    (folder / "linearity.json").write_text(json.dumps(SWEEP_RECORD, indent=1) + "\n")
 
 
 def bench(decks: Decks, kelvin: float) -> dict:
@@ -280,6 +388,14 @@ def bench(decks: Decks, kelvin: float) -> dict:
         tone.check_coherent([TONES[0]])
         output.append(dbm(tone.at(TONES[0]), SOURCE_RESISTANCE))
     p1db = compression_point(COMPRESSION_DBM, output)
+    if full_sweep():
+        SWEEP_RECORD.update(p1db_in_dbm=p1db, k3=parameters["k3"], i_limit=parameters["i_limit"],
+                            transistor_iip3_single_dbm=transistors["iip3_single"])
+        try:
+            results = model_two_tone(decks, parameters, "model_sweep", SWEEP_DBM)
+        except Exception as error:
+            results = [f"model_sweep: {type(error).__name__}: {error}"] * len(SWEEP_DBM)
+        SWEEP_RECORD["model"] = [tone_record(level, result) for level, result in zip(SWEEP_DBM, results)]
 
     log = decks.run("model_detector", decks.prepare("detector.sp", model=True, control=DETECTOR_CONTROL))
     model_step = 10 * math.log10(echoed(log, "level_high_mv") / echoed(log, "level_low_mv"))
