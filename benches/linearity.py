@@ -83,9 +83,24 @@ def columns(entries: list[dict]):
     return levels, fundamental, intermod
 
 
+def local_slopes(levels, values) -> list:
+    """Slope of each level's step from the level below, None where either has no result."""
+    slopes = [None]
+    for index in range(1, len(levels)):
+        low, high = values[index - 1], values[index]
+        slopes.append(None if None in (low, high) else (high - low) / (levels[index] - levels[index - 1]))
+    return slopes
+
+
+def level_iip3(levels, fundamental, intermod) -> list:
+    # Each level's own intercept, as the CI takes it at -30 dBm
+    return [None if None in (fund, im3) else level + (fund - im3) / 2
+            for level, fund, im3 in zip(levels, fundamental, intermod)]
+
+
 def evaluate(data: dict) -> dict:
     """Figures of one corner from the bench's linearity.json. Missing keys raise KeyError."""
-    result = {"failures": [], "window": [], "transistor_iip3": None, "model_iip3": None}
+    result = {"failures": [], "window": [], "model_window": [], "transistor_iip3": None, "model_iip3": None}
     if data.get("error"):
         result["failures"].append(f"bench: {data['error']}")
     transistors = data.get("transistors", [])
@@ -96,24 +111,33 @@ def evaluate(data: dict) -> dict:
         return result
 
     levels, fundamental, intermod = columns(transistors)
+    result["transistor_slopes"] = local_slopes(levels, intermod)
+    result["transistor_level_iip3"] = level_iip3(levels, fundamental, intermod)
+    window = None
     try:
         window = weak_window(levels, fundamental, intermod)
         result["window"] = [levels[index] for index in window]
         result["transistor_iip3"] = fitted_iip3(levels, fundamental, intermod, window)
     except (RecordError, SpectrumError) as error:
         result["failures"].append(f"transistor IIP3: {error}")
+    if not model:
         return result
 
-    if model:
-        model_levels, model_fundamental, model_intermod = columns(model)
-        if model_levels != levels:
-            raise RecordError("the model was swept over other levels than the transistors")
-        try:
-            if any(model_fundamental[index] is None for index in window):
-                raise RecordError("the model has no result at a level of the fit")
-            result["model_iip3"] = fitted_iip3(levels, model_fundamental, model_intermod, window)
-        except (RecordError, SpectrumError) as error:
-            result["failures"].append(f"model IIP3: {error}")
+    model_levels, model_fundamental, model_intermod = columns(model)
+    if model_levels != levels:
+        raise RecordError("the model was swept over other levels than the transistors")
+    result["model_slopes"] = local_slopes(levels, model_intermod)
+    result["model_level_iip3"] = level_iip3(levels, model_fundamental, model_intermod)
+    try:
+        # Without a weak region of the transistors the model's own is used, and the record says so
+        if window is None:
+            window = weak_window(levels, model_fundamental, model_intermod)
+        if any(model_fundamental[index] is None for index in window):
+            raise RecordError("the model has no result at a level of the fit")
+        result["model_window"] = [levels[index] for index in window]
+        result["model_iip3"] = fitted_iip3(levels, model_fundamental, model_intermod, window)
+    except (RecordError, SpectrumError) as error:
+        result["failures"].append(f"model IIP3: {error}")
     return result
 
 
@@ -174,6 +198,7 @@ def section(corner: str, status: int, seconds: float, data: dict | None, figures
 
     if data is not None and data.get("transistors"):
         model = {entry["input_dbm"]: entry for entry in data.get("model", [])}
+        blank = [None] * len(data["transistors"])
         lines += [
             ".. list-table::",
             "   :header-rows: 1",
@@ -181,24 +206,35 @@ def section(corner: str, status: int, seconds: float, data: dict | None, figures
             "   * - Input per tone (dBm)",
             "     - Transistors, fundamental (dBm)",
             "     - Transistors, IM3 (dBm)",
+            "     - Transistors, IM3 slope",
             "     - Transistors, fifth order (dBm)",
+            "     - Transistors, IIP3 at this level (dBm)",
             "     - Model, fundamental (dBm)",
             "     - Model, IM3 (dBm)",
+            "     - Model, IM3 slope",
+            "     - Model, IIP3 at this level (dBm)",
         ]
-        for entry in data["transistors"]:
-            level = entry["input_dbm"]
-            other = model.get(level, {})
+        rows = zip(data["transistors"], figures.get("transistor_slopes", blank),
+                   figures.get("transistor_level_iip3", blank), figures.get("model_slopes", blank),
+                   figures.get("model_level_iip3", blank))
+        for entry, slope, iip3, model_slope, model_iip3 in rows:
+            other = model.get(entry["input_dbm"], {})
             lines += [
-                f"   * - {level:g}",
+                f"   * - {entry['input_dbm']:g}",
                 f"     - {number(entry.get('fundamental_dbm'))}",
                 f"     - {number(entry.get('intermod_dbm'))}",
+                f"     - {number(slope, 2)}",
                 f"     - {number(entry.get('fifth_dbm'))}",
+                f"     - {number(iip3, 2)}",
                 f"     - {number(other.get('fundamental_dbm'))}",
                 f"     - {number(other.get('intermod_dbm'))}",
+                f"     - {number(model_slope, 2)}",
+                f"     - {number(model_iip3, 2)}",
             ]
         lines.append("")
 
     window = ", ".join(f"{level:g}" for level in figures.get("window", []))
+    model_window = ", ".join(f"{level:g}" for level in figures.get("model_window", []))
     transistor_iip3 = figures.get("transistor_iip3")
     model_iip3 = figures.get("model_iip3")
     lines += [
@@ -207,16 +243,16 @@ def section(corner: str, status: int, seconds: float, data: dict | None, figures
         "",
         "   * - Figure",
         "     - Value",
-        "   * - Levels of the slope-1 and slope-3 lines (dBm)",
-        f"     - {window or '-'}",
+        "   * - Levels of the transistors' slope-1 and slope-3 lines (dBm)",
+        f"     - {window or 'none'}",
+        "   * - Levels of the model's lines (dBm)",
+        f"     - {model_window or 'none'}",
         "   * - IIP3, transistors (dBm)",
         f"     - {number(transistor_iip3, 2)}",
         "   * - IIP3, model (dBm)",
         f"     - {number(model_iip3, 2)}",
         "   * - Model minus transistors (dB)",
         f"     - {number(None if None in (transistor_iip3, model_iip3) else model_iip3 - transistor_iip3, 2)}",
-        "   * - IIP3 from the single level of the fit, transistors (dBm)",
-        f"     - {number(data.get('transistor_iip3_single_dbm') if data else None, 2)}",
         "   * - Input P1dB, model (dBm)",
         f"     - {number(data.get('p1db_in_dbm') if data else None, 2)}",
         "",
@@ -243,7 +279,9 @@ two third-order products. The fifth-order column is the stronger product at 3 f1
 
 Both intercepts come from lines of slope 1 and 3 fitted over the same levels. These are the longest
 run of adjacent levels, at least three, whose steps have slopes within 0.15 of 1 and 0.45 of 3 for
-the transistors. The model's P1dB comes from the bench's single-tone sweep at 5.75 GHz. Each
+the transistors. Where the transistors have no such run, the model's lines are fitted over its own
+run and the transistors' IIP3 is left blank. The IIP3 at a single level is the input level plus
+half the ratio of fundamental to IM3, as CI takes it at -30 dBm. The model's P1dB comes from the bench's single-tone sweep at 5.75 GHz. Each
 section holds the last run at its corner, and a run rewrites only its own corners.
 """
 
