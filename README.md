@@ -144,6 +144,7 @@ PCells.
 | `make model` | compiles `model/itabi_lna.va` with OpenVAF into `build/itabi_lna.osdi` (part of `make all`) |
 | `make logic` | the sequencer's self-checking bench (Verilator) and its reset test (Icarus) |
 | `make flow` | the stock OpenROAD flow of `lna_selftest` on ihp-sg13g2 into `build/flow/` |
+| `make linearity` | outside CI: the model bench at each corner with the transistors' two-tone transient at five levels per tone (-40 to -20 dBm), written to `doc/linearity.rst`; exits non-zero on any failed run or missing intercept |
 | `make plots RUN=build/signoff/lna` | outside CI: the datasheet's plots and tables from one signoff run (needs matplotlib) |
 
 ## Benches
@@ -223,6 +224,15 @@ of the slope-1 and slope-3 lines of a five-level two-tone sweep from -40 to -30 
 p1db_in_dbm, and, for the record, the model's NF, gain step and detector step beside the transistors',
 and the transistors' single-level IIP3. The fitted card is written to
 `RUN/spec/model/CORNER/model_params.spice`, and `doc/datasheet.rst` says how to use it.
+
+`make linearity` ran once, on 2026-12-24 at commit 3450862 with the core, bias and switch
+extracted, and its record is `doc/linearity.rst`. It ended with a failed run at every corner: the
+transistors' IM3 rises with slopes of 1.98 from -40 to -35 dBm per tone and 2.65 from -35 to -30 dBm
+at tt, so no three adjacent levels have slopes near 1 and 3 and their intercept is left blank. At
+-40 dBm per tone the transistors' fifth-order products at tt are 3.4 dB below IM3, which suggests a
+floor of the transient near -76 dBm rather than a third-order term there; that was not checked
+further. The model's intercepts over its own levels were -10.51 dBm at tt, -10.39 at ss_cold, -7.62
+at ss_hot and -11.07 at ff_cold.
 
 The logic bench (`benches/logic_bench.py`) runs two simulations of `rtl/lna_selftest.sv`. The
 self-checking testbench `tb/lna_selftest_tb.sv` (Verilator, `--binary --timing`) puts the sequencer
