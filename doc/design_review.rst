@@ -258,3 +258,48 @@ capacitances in its netlist.
        corner (ss_cold) and mu 1.016 at every corner, at a cost of about 0.3 dB of gain step.
      - own rows s22_high and s22_low and the rows stability and gain_step, at every corner on the
        extracted cells
+
+Model, sequencer bench and flow
+-------------------------------
+
+The model and its fit were reviewed by running the model bench at tt (``signoff sim
+signoff/lna.toml model --corner tt``) with the core, bias and switch extracted, and by the
+linearity sweep of ``make linearity`` at the four corners (``doc/linearity.rst``). The sequencer's
+flow was reviewed by running ``make flow`` and reading its reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A cubic transconductance alone peaks and falls at large drive, so the model's sweep lost its
+       slopes of 1 and 3 and P1dB could not be read.
+     - Blocks iip3 and p1db
+     - The output current passes through a soft limit, and the fit splits the third-order term
+       between k3 and the limit (design notes, "Model: the third-order term folds back").
+     - iip3 and p1db at every corner in CI
+   * - M2
+     - ngspice's .noise reads no noise from the model's output source, so a fit that shared the NF
+       between input and output sources missed the transistors' NF.
+     - Model NF wrong
+     - The whole high-gain NF is put on the input source from two calibration runs; the low-gain
+       NF is printed for the record only.
+     - the model bench prints the model's and the transistors' NF side by side at every corner
+   * - M3
+     - The flow's own ``make lvs`` fails as installed, and the platform's KLayout deck reports
+       layer-density rules that only a chip's fill can meet.
+     - No LVS of the sequencer
+     - LVS is not run, and said so; density errors are counted apart from violations.
+     - flow bench (flow_violations, flow_setup_slack, flow_hold_slack)
+   * - M4
+     - The transistors' IM3 has slopes of 2.0 and 2.65 between -40 and -30 dBm per tone, and none
+       of eleven slips tried for the model fault moved the model's IIP3 below -14 dBm.
+     - Model fault not built
+     - Open: model_fault stays on ``signoff/pending`` (design notes, "Model fault: no slip found
+       that fails a row of the model").
+     - ``make linearity`` record
