@@ -23,7 +23,10 @@ def netlist(run: Path, spec: dict, where: str, label: str) -> str:
 
 def main(run: Path) -> None:
     locked = tomllib.loads(Path("signoff/lna.limits.toml").read_text())["spec"]
-    own = tomllib.loads(Path("signoff/lna.toml").read_text()).get("spec", [])
+    config = tomllib.loads(Path("signoff/lna.toml").read_text())
+    own = config.get("spec", [])
+    # A command bench without corners runs once, and its rows are judged on that one run.
+    no_corners = {bench["name"]: bench["no_corners"] for bench in config.get("bench", []) if "no_corners" in bench}
     report = json.loads((run / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     values = {}
@@ -70,7 +73,11 @@ def main(run: Path) -> None:
         if "samples" in spec:
             judged += f", {spec['samples']} mismatch samples"
         # signoff says for each figure whether the netlist was the schematic or had drawn cells extracted
-        run_name = f"{netlist(run, spec, corner, where[corner][2])}, {corner}; judged at {judged}" if corner else "not built"
+        bench = spec["figure"].split(".")[0]
+        if corner and bench in no_corners:
+            run_name = f"bench {bench}, run once: {no_corners[bench]}"
+        else:
+            run_name = f"{netlist(run, spec, corner, where[corner][2])}, {corner}; judged at {judged}" if corner else "not built"
         print(f"| {name} | {limit} | {figure} | {verdict} | {run_name} |")
 
 
