@@ -31,13 +31,15 @@ rf_inp -C_in- Lg - M1 (W1) <- Rb1 <-------------------------- VG1
 ## Results
 
 The table below is typed out by `doc/results_table.py` from `build/signoff/lna` of one whole
-`.ci/run` on a clean clone of the commit before the last fault change (the run took 5445 s). The core,
+`.ci/run` on a clean clone of commit 483e42e, with an empty HOME on 8 cores (4995 s in all). The core,
 bias and switch are drawn, and every bench that holds them simulates their extracted netlists
 (capacitance only), with the lumped `ind_q10` inductors around them. The detector, holds, comparator
 and logic buffers are not drawn and stay schematic in every bench, and the comparator, hold and
-logic_drivers rows run on schematic cells alone. A row marked met holds at every corner it names;
-the figure shown is the one at tt, or at the row's own corner, or the worst mismatch sample. The
-hold_droop and comparator_skew_mismatch figures are in mV.
+logic_drivers rows run on schematic cells alone. The model_s21, iip3 and p1db figures come from the
+Verilog-A model, fitted at each corner to the extracted transistors of that corner by the model
+bench; the logic and flow rows come from the sequencer's RTL and its OpenROAD flow. A row marked met
+holds at every corner it names; the figure shown is the one at tt, or at the row's own corner, or the
+worst mismatch sample. The hold_droop and comparator_skew_mismatch figures are in mV.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
@@ -48,21 +50,21 @@ hold_droop and comparator_skew_mismatch figures are in mV.
 | gain_step | >= 6 dB | 7.089 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
 | stability | >= 1 | 1.016 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
 | bias_stability | >= 45 deg | 81.96 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| detector_step | <= 1.5 dB | 0.3737 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| detector_step_mismatch | <= 1.5 dB | 0.3911 | met | extracted lna_core, lna_bias, lna_switch, tt sample 6; judged at tt, 8 mismatch samples |
+| detector_step | <= 1.5 dB | 0.3618 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| detector_step_mismatch | <= 1.5 dB | 0.3806 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 8 mismatch samples |
 | headroom | >= 150 mV | 177.5 | met | extracted lna_core, lna_bias, lna_switch, ss_cold; judged at ss_cold |
 | power | <= 10 mW | 8.913 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
 | function_typical | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
 | function | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
 | function_mismatch | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 4 mismatch samples |
-| model_s21 | <= 1 dB | - | pending | not built |
-| iip3 | >= -14 dBm | - | pending | not built |
-| p1db | >= -22 dBm | - | stretch, not built | not built |
-| logic_bench | <= 0 | - | pending | not built |
-| logic_reset | <= 0 | - | pending | not built |
-| flow_violations | <= 0 | - | pending | not built |
-| flow_setup_slack | >= 0 ns | - | pending | not built |
-| flow_hold_slack | >= 0 ns | - | pending | not built |
+| model_s21 | <= 1 dB | 0.0161 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| iip3 | >= -14 dBm | -10.6 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| p1db | >= -22 dBm | -19.54 | stretch, met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
+| logic_bench | <= 0 | 0 | met | bench logic, run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
+| logic_reset | <= 0 | 0 | met | bench logic, run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
+| flow_violations | <= 0 | 0 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one session |
+| flow_setup_slack | >= 0 ns | 11.09 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one session |
+| flow_hold_slack | >= 0 ns | 0.2547 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one session |
 | core_current | <= 10 % | 2.729 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
 | core_current_mismatch | <= 10 % | 5.609 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 8 mismatch samples |
 | logic_drivers | <= 0 | 0 | met | schematic, tt; judged at tt |
@@ -81,30 +83,34 @@ hold_droop and comparator_skew_mismatch figures are in mV.
 
 The worst corners of the same run: S21 16.4 dB at ff_cold, NF 3.86 dB at ss_hot (low gain), S11
 -12.2 dB at ss_hot, gain step 6.97 dB at ss_hot, mu 1.016 at ss_cold, S22 -12.7 dB (high gain, ss_cold)
-and -9.9 dB (low gain, ff_cold), phase margin 76 deg at ff_cold, detector step error 0.37 dB at tt, core
-current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3.80 dB at 1.32 V. On the
-extracted cells the core has about 2 dB more gain and 0.65 dB less NF at tt than on its schematic
-(14.9 dB and 3.90 dB), and the stretch row nf_typical is met (3.24 dB). The lna.toml sign-off of that
-run ended SIGNOFF FAIL, because the planted fault weak_gain_switch changed only the switch's schematic,
-which no bench simulated any more (doc/design_notes.rst). The fault now changes the schematic and the
-layout script alike. On a copy with the patch applied, the switch still passed DRC and LVS, and
-`signoff sim signoff/lna.toml system --corner tt --samples 0` read a decision voltage of -2.3 mV and
-function_typical 0, so the fault fails that row. The whole faults check has not been run again since.
-Apart from that check the run's spec rows ended OPEN
-with only the rows marked pending on `signoff/pending`, and the three cells' own configurations ended
-SIGNOFF PASS. The crossings of the specified ranges beyond the four corners are in
-`doc/crossings.rst`, from `make crossings`, with one section for the schematic and one for the
-extracted cells. On the extracted cells every binding row is met at all eight crossings (80 runs).
-The power row, held at tt alone, reads 10.03 and 10.16 mW with fast devices at 1.32 V there.
+and -9.9 dB (low gain, ff_cold), phase margin 76 deg at ff_cold, detector step error 0.36 dB at tt, core
+current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3.80 dB at 1.32 V. The
+model's S21 error is 0.047 dB at its worst (ss_hot), its IIP3 -11.20 dBm at ff_cold and its P1dB
+-20.09 dBm at ff_cold. On the extracted cells the core has about 2 dB more gain and 0.65 dB less NF
+at tt than on its schematic (14.9 dB and 3.90 dB), and the stretch rows nf_typical (3.24 dB) and p1db
+are met.
 
-Every bench reached a true DC operating point at the four corners in the run above, and at every
-crossing in `make crossings` on the extracted cells, as ngspice's logs show (no transient fallback).
-Most of them get there by gmin stepping. The bias has a start-up branch, the comparator's output
-latch is cleared while its clock is low, and the sequencer's idle outputs leave the holds tracking
-(doc/design_notes.rst). The system bench's runs at tt, ss_cold, ss_hot and ff_cold in the run above,
-and at five of the eight crossings, used KLU. At ss with bcs passives at -20 C, KLU found no operating
-point, so the system bench now uses the default sparse solver. That crossing was run again with it,
-and the two supply splits at tt ran with it from the start.
+`signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 35 of 35 items
+(4567 s) and the faults check at 3 of 3 (255 s): the planted faults open_ls, weak_gain_switch and
+early_pass_latch failed s21_high, gain_step and logic_bench on their patched copies. The three cells'
+own configurations ended SIGNOFF PASS, and the layout fault short_source_strap failed LVS in
+`signoff/lna_core.toml`. The third circuit fault, a slip that moves a figure of the model, is not
+built: `signoff/pending` holds model_fault, and `doc/design_notes.rst` records the eleven slips tried.
+
+The crossings of the specified ranges beyond the four corners are in `doc/crossings.rst`, from
+`make crossings`, with one section for the schematic and one for the extracted cells. On the
+extracted cells every binding row was met at all eight crossings (80 runs). The power row, held at tt
+alone, read 10.03 and 10.16 mW with fast devices at 1.32 V there. Those runs were made before the
+system bench moved to xtrtol 14 and the detector bench to the trapezoidal rule, and before the model
+bench existed; `make crossings` has not been run again since.
+
+Every ngspice run of the spec check in the run above reached a true DC operating point: 79 of its 80
+run logs show dynamic gmin stepping completed, and none shows a transient operating point. The bias
+has a start-up branch, the comparator's output latch is cleared while its clock is low, and the
+sequencer's idle outputs leave the holds tracking (doc/design_notes.rst). Every bench now uses
+ngspice's default sparse solver: with the core extracted, KLU found no operating point at ss with bcs
+passives at -20 C (doc/design_notes.rst). The earlier crossings on the extracted cells used KLU for
+five of the eight system runs.
 
 ## Ports
 
@@ -153,32 +159,37 @@ Every bench is a plain ngspice deck in `benches/`. Inputs come from 50-ohm sourc
 the bondwire and pad models of `benches/lna_fixtures.spice`, outputs carry their pads, a mixer-like
 load and 50 ohm, det_out and det_ref each carry a tester DC channel (50 pF and 1 Mohm), and iref comes
 from a 50 uA source with 1 Mohm beside it. Times are the wall times of the runs at tt (headroom at
-ss_cold, hold at ff_cold and 85 C) in the `.ci/run` named under Results, with eight runs in parallel
-and the core, bias and switch extracted.
+ss_cold, hold at ff_cold and 85 C; logic and flow run once) in the `.ci/run` named under Results,
+with eight runs in parallel and the core, bias and switch extracted.
 
 | Bench | Analysis | Figures | Time at tt |
 |---|---|---|---|
-| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 26 s |
-| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 13 s |
-| headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 20 s |
-| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 181 s |
-| power | 400 ns idle transient, high gain, test_en low | supply_mw | 32 s |
-| detector | 100 ns transient (RF off, then high and low gain at -25 dBm for 45 ns each), then .ac in both states | step_error_db, high_level_mv, hold_step_error_db | 697 s |
-| system | 690 ns transient of the whole macro with lna_selftest in d_cosim, three tester sequences | selftest_pass, decision_good_mv | 979 s |
-| logic_smoke | lna_logic alone, two sequences | logic_errors | 28 s |
-| comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 13 s |
-| hold | the holds over a 1 us strobe period | droop_mv | 4 s |
+| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 18 s |
+| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 11 s |
+| headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 16 s |
+| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 198 s |
+| power | 400 ns idle transient, high gain, test_en low | supply_mw | 19 s |
+| detector | 100 ns transient (RF off, then high and low gain at -25 dBm for 45 ns each), then .ac in both states | step_error_db, high_level_mv, hold_step_error_db | 422 s |
+| system | 690 ns transient of the whole macro with lna_selftest in d_cosim, three tester sequences | selftest_pass, decision_good_mv | 1194 s |
+| logic_smoke | lna_logic alone, two sequences | logic_errors | 23 s |
+| comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 16 s |
+| hold | the holds over a 1 us strobe period | droop_mv | 3 s |
+| model | command `benches/model_bench.py`: the fit's transistor runs (S-parameters, .noise, detector, a 20 ns two-tone transient at -30 dBm per tone), then the model's runs | s21_error_db, iip3_dbm, p1db_in_dbm and the record figures | 423 s |
+| logic | command `benches/logic_bench.py`: the sequencer's self-checking bench (Verilator) and reset test (Icarus), run once | failures, unknown_outputs | 17 s |
+| flow | command `flow/run.sh`: the stock OpenROAD flow of the sequencer, run once | violations, setup_slack_ns, hold_slack_ns, density_errors | 72 s |
 
-The whole `.ci/run` named under Results took 91 minutes on 8 cores (5445 s), three times its aim of
-30 minutes; the last run on the schematic took 40. The extracted core has 232 single-finger RF-mode
-devices where the schematic has 116 two-finger instances, and a whole-macro transient now takes about
-3.5 times as long (977 s of analysis at tt against 282 s in the last schematic run). The system bench
-runs 23 times (four corners, 16 mismatch samples, the two supply splits and a fault) and the detector
-bench 12 times, so these two set CI's time. A looser reltol (1e-3) cut a single system run at tt to
-362 s of analysis but moved the held high-gain level by 4.6 mV of a 21 mV step, so the benches keep
-1e-4. Since that run the system bench has left KLU for the default sparse solver, which found the
-operating point at ss with bcs passives at -20 C where KLU did not (doc/design_notes.rst). KLU had
-saved about a quarter of each system run, so the next whole run will take longer than 91 minutes.
+The whole `.ci/run` named under Results took 4995 s (83 minutes) on 8 cores, which misses its aim of
+near 30 minutes by a factor of 2.8. Of that, the spec check of `signoff/lna.toml` took 4567 s and its
+faults check 255 s. The extracted core has 232 single-finger RF-mode devices where the schematic has
+116 two-finger instances, and a whole-macro transient took about 3.5 times as long as on the schematic
+when first measured (977 s of analysis at tt against 282 s, both with KLU). The system bench runs 22
+times (four corners, 16 mismatch samples and the two supply splits), at 914 to 1342 s of analysis each
+with eight runs in parallel, and the detector bench 12 times, at 377 to 628 s; these two set CI's time.
+The system bench runs at xtrtol 14 and the detector bench on the trapezoidal rule, which cut their
+steps against the previous settings (`benches/system.sp`, `doc/design_notes.rst`). In that earlier run
+a looser reltol (1e-3) cut a single system run at tt from 977 to 362 s of analysis but moved the held
+high-gain level by 4.6 mV of a 21 mV step, so the benches keep 1e-4. The previous whole run, before
+these two changes and before the model bench, did not finish within the CI time-out of 7200 s.
 
 We checked that the kit's rppd makes thermal noise in .noise: `tests/test_kit_noise.py` runs
 `tests/cases/rppd_noise.sp` and finds the noise of a 20 kohm rppd within 2 % of sqrt(4kTR) at 27 C, so
