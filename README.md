@@ -62,9 +62,9 @@ worst mismatch sample. The hold_droop and comparator_skew_mismatch figures are i
 | p1db | >= -22 dBm | -19.54 | stretch, met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
 | logic_bench | <= 0 | 0 | met | bench logic, run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
 | logic_reset | <= 0 | 0 | met | bench logic, run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
-| flow_violations | <= 0 | 0 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one session |
-| flow_setup_slack | >= 0 ns | 11.09 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one session |
-| flow_hold_slack | >= 0 ns | 0.2547 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one session |
+| flow_violations | <= 0 | 0 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one run |
+| flow_setup_slack | >= 0 ns | 11.09 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one run |
+| flow_hold_slack | >= 0 ns | 0.2547 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one run |
 | core_current | <= 10 % | 2.729 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
 | core_current_mismatch | <= 10 % | 5.609 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 8 mismatch samples |
 | logic_drivers | <= 0 | 0 | met | schematic, tt; judged at tt |
