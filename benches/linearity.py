@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from lna_meas.spectrum import SpectrumError, intercept  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from crossings import sections  # noqa: E402  the record's sections by title, as for the crossings
+
 RECORD = ROOT / "doc" / "linearity.rst"
 BUILD = ROOT / "build" / "linearity"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -284,15 +287,6 @@ run and the transistors' IIP3 is left blank. The IIP3 at a single level is the i
 half the ratio of fundamental to IM3, as CI takes it at -30 dBm. The model's P1dB comes from the bench's single-tone sweep at 5.75 GHz. Each
 section holds the last run at its corner, and a run rewrites only its own corners.
 """
-
-
-def sections(text: str) -> dict[str, str]:
-    found = {}
-    parts = re.split(r"^(?=\S+\n-+\n)", text, flags=re.MULTILINE)
-    for part in parts[1:]:
-        title = part.split("\n", 1)[0]
-        found[title] = part.rstrip("\n") + "\n"
-    return found
 
 
 def write_record(new: dict[str, str], path: Path = RECORD) -> None:
