@@ -87,12 +87,13 @@ and -9.9 dB (low gain, ff_cold), phase margin 76 deg at ff_cold, detector step e
 current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3.80 dB at 1.32 V. The
 model's S21 error is 0.047 dB at its worst (ss_hot), its IIP3 -11.20 dBm at ff_cold and its P1dB
 -20.09 dBm at ff_cold. On the extracted cells the core has about 2 dB more gain and 0.65 dB less NF
-at tt than on its schematic (14.9 dB and 3.90 dB), and the stretch rows nf_typical (3.24 dB) and p1db
+at tt than on its schematic (14.9 dB and 3.90 dB in the last whole run on the schematic), and the stretch rows nf_typical (3.24 dB) and p1db
 are met.
 
 `signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 35 of 35 items
 (4567 s) and the faults check at 3 of 3 (255 s): the planted faults open_ls, weak_gain_switch and
-early_pass_latch failed s21_high, gain_step and logic_bench on their patched copies. The three cells'
+early_pass_latch failed s21_high (4.3 dB at its worst corner), gain_step (1.94 dB) and logic_bench
+(189 failures) on their patched copies. The three cells'
 own configurations ended SIGNOFF PASS, and the layout fault short_source_strap failed LVS in
 `signoff/lna_core.toml`. The third circuit fault, a slip that moves a figure of the model, is not
 built: `signoff/pending` holds model_fault, and `doc/design_notes.rst` records the thirteen slips tried.
@@ -104,8 +105,9 @@ alone, read 10.03 and 10.16 mW with fast devices at 1.32 V there. Those runs wer
 system bench moved to xtrtol 14 and the detector bench to the trapezoidal rule, and before the model
 bench existed; `make crossings` has not been run again since.
 
-Every ngspice run of the spec check in the run above reached a true DC operating point: 79 of its 80
-run logs show dynamic gmin stepping completed, and none shows a transient operating point. The bias
+Every ngspice deck run of the spec check in the run above (80 runs) reached a true DC operating
+point: 79 of their logs show dynamic gmin stepping completed, and none shows a transient operating
+point. The bias
 has a start-up branch, the comparator's output latch is cleared while its clock is low, and the
 sequencer's idle outputs leave the holds tracking (doc/design_notes.rst). Every bench now uses
 ngspice's default sparse solver: with the core extracted, KLU found no operating point at ss with bcs
