@@ -298,7 +298,7 @@ flow was reviewed by running ``make flow`` and reading its reports.
      - flow bench (flow_violations, flow_setup_slack, flow_hold_slack)
    * - M4
      - The transistors' IM3 has slopes of 2.0 and 2.65 between -40 and -30 dBm per tone, and none
-       of thirteen slips tried for the model fault moved the model's IIP3 below -14 dBm.
+       of seventeen slips tried for the model fault moved the model's IIP3 below -14 dBm.
      - Model fault not built
      - Open: model_fault stays on ``signoff/pending`` (design notes, "Model fault: no slip found
        that fails a row of the model").

@@ -96,7 +96,7 @@ early_pass_latch failed s21_high (4.3 dB at its worst corner), gain_step (1.94 d
 (189 failures) on their patched copies. The three cells'
 own configurations ended SIGNOFF PASS, and the layout fault short_source_strap failed LVS in
 `signoff/lna_core.toml`. The third circuit fault, a slip that moves a figure of the model, is not
-built: `signoff/pending` holds model_fault, and `doc/design_notes.rst` records the thirteen slips tried.
+built: `signoff/pending` holds model_fault, and `doc/design_notes.rst` records the seventeen slips tried.
 
 The crossings of the specified ranges beyond the four corners are in `doc/crossings.rst`, from
 `make crossings`, with one section for the schematic and one for the extracted cells. On the
