@@ -93,7 +93,7 @@ set num_threads=1
 * Any XSPICE device makes ngspice cut trtol from 7 to 1, which takes seven times the steps
 * while the carrier runs. xtrtol sets it to 14: against 7, on the extracted cells at tt, this
 * took 26 % fewer steps through the first burst and read VH - V0 on the hold node 1.5 % lower
-* (20.81 against 21.13 mV), and 28 read it 4.9 % lower. Trapezoidal
+* (20.81 against 21.13 mV), and xtrtol 28 read it 4.9 % lower. Trapezoidal
 * integration takes 40 % fewer steps than gear through the RF bursts, and the detector
 * levels and comparator inputs agree with a gear run within 2 %. Steps outside the bursts
 * are bounded by tmax alone. The default sparse solver stays: KLU was about 25 % faster, but
