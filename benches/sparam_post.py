@@ -3,10 +3,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # signoff starts the script from the project root, and Python puts only benches/ on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lna_meas import band_max, band_min, db20, edwards_sinsky_mu, mixed_mode, network_from_raw, read_raw, value_at  # noqa: E402
+from lna_meas import band_indices, band_max, band_min, db20, edwards_sinsky_mu, mixed_mode, network_from_raw, read_raw, value_at  # noqa: E402
 
 GAIN_FREQUENCY = 5.775e9  # Hz
 BAND = (5.725e9, 5.825e9)  # Hz
@@ -46,6 +48,32 @@ def measure(run_dir: Path) -> dict[str, float]:
         if not math.isfinite(value):
             raise ValueError(f"{name} is {value}")
     return figures
+
+
+def band_s21_db(run_dir: Path) -> dict:
+    # Sdd21 in dB at every sweep point of the band, for each state
+    curves = {}
+    for state in STATES:
+        mode = mixed_mode(network_from_raw(read_raw(run_dir / f"sparam_{state}.raw")))
+        indices = band_indices(mode.frequency, *BAND)
+        curves[state] = (mode.frequency[indices], db20(mode.sdd[indices, 1, 0]))
+    return curves
+
+
+def band_s21_error_db(run_dir: Path, reference_dir: Path) -> float:
+    # Worst |S21| difference over the band in either state, on one frequency grid
+    run, reference = band_s21_db(run_dir), band_s21_db(reference_dir)
+    worst = []
+    for state in STATES:
+        frequency, values = run[state]
+        reference_frequency, reference_values = reference[state]
+        if frequency.shape != reference_frequency.shape or not np.allclose(frequency, reference_frequency, rtol=1e-9):
+            raise ValueError(f"the {state}-gain sweeps of {run_dir} and {reference_dir} differ in frequency")
+        worst.append(float(np.max(np.abs(values - reference_values))))
+    error = max(worst)
+    if not math.isfinite(error):
+        raise ValueError(f"band S21 error is {error}")
+    return error
 
 
 def main() -> int:

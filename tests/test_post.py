@@ -150,3 +150,69 @@ def test_sparam_main_fails_without_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sparam_post.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# BAND S21 ERROR
+
+def test_band_s21_error_by_hand(tmp_path):
+    model, transistors = tmp_path / "model", tmp_path / "transistors"
+    model.mkdir(), transistors.mkdir()
+    write_sparam(model, "high", 2.5, 0.1)        # Sdd21 = 5
+    write_sparam(model, "low", 1.0, 0.1)
+    write_sparam(transistors, "high", 2.0, 0.1)  # Sdd21 = 4, 1.94 dB below the model
+    write_sparam(transistors, "low", 1.0, 0.1)
+    assert sparam_post.band_s21_error_db(model, transistors) == pytest.approx(20 * math.log10(1.25), abs=1e-9)
+    assert sparam_post.band_s21_error_db(transistors, model) == pytest.approx(20 * math.log10(1.25), abs=1e-9)
+
+
+@pytest.mark.parametrize("worse", ["high", "low"])
+def test_band_s21_error_worst_state_in_either_order(tmp_path, worse):
+    better = "low" if worse == "high" else "high"
+    model, transistors = tmp_path / "model", tmp_path / "transistors"
+    model.mkdir(), transistors.mkdir()
+    write_sparam(model, worse, 1.0, 0.1)         # 3 dB low in the worse state
+    write_sparam(model, better, 1.2, 0.1)        # 1.58 dB high in the other
+    write_sparam(transistors, worse, math.sqrt(2), 0.1)
+    write_sparam(transistors, better, 1.0, 0.1)
+    assert sparam_post.band_s21_error_db(model, transistors) == pytest.approx(20 * math.log10(math.sqrt(2)), abs=1e-9)
+
+
+def test_band_s21_error_reads_the_band_edge_and_nothing_outside(tmp_path):
+    model, transistors = tmp_path / "model", tmp_path / "transistors"
+    model.mkdir(), transistors.mkdir()
+    frequency = np.linspace(1e9, 20e9, 761)
+    edge = np.isclose(frequency, 5.825e9, rtol=1e-9)
+    outside = np.isclose(frequency, 5.85e9, rtol=1e-9)
+    write_sparam(model, "high", np.where(edge, 2.0, np.where(outside, 0.5, 1.0)), 0.1)
+    write_sparam(model, "low", 1.0, 0.1)
+    write_sparam(transistors, "high", 1.0, 0.1)
+    write_sparam(transistors, "low", 1.0, 0.1)
+    assert sparam_post.band_s21_error_db(model, transistors) == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+
+
+def test_band_s21_error_needs_one_grid(tmp_path):
+    model, transistors = tmp_path / "model", tmp_path / "transistors"
+    model.mkdir(), transistors.mkdir()
+    write_sparam(model, "high", 1.0, 0.1)
+    write_sparam(model, "low", 1.0, 0.1)
+    for state in ("high", "low"):
+        frequency = np.linspace(1e9, 20e9, 381)
+        vectors = {"frequency": frequency.astype(complex)}
+        for row in range(4):
+            for column in range(4):
+                vectors[f"s_{row + 1}_{column + 1}"] = np.full(381, 0.1 if row == column else 0.0, dtype=complex)
+        vectors["s_3_1"] = vectors["s_4_2"] = np.ones(381, dtype=complex)
+        vectors["s_4_1"] = vectors["s_3_2"] = -np.ones(381, dtype=complex)
+        write_raw(transistors / f"sparam_{state}.raw", vectors, "SP Analysis")
+    with pytest.raises(ValueError, match="differ in frequency"):
+        sparam_post.band_s21_error_db(model, transistors)
+
+
+def test_band_s21_error_missing_run(tmp_path):
+    model, transistors = tmp_path / "model", tmp_path / "transistors"
+    model.mkdir(), transistors.mkdir()
+    write_sparam(model, "high", 1.0, 0.1)
+    write_sparam(model, "low", 1.0, 0.1)
+    write_sparam(transistors, "high", 1.0, 0.1)
+    with pytest.raises(RawFileError, match="sparam_low.raw: no such file"):
+        sparam_post.band_s21_error_db(model, transistors)
