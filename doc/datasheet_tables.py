@@ -20,7 +20,7 @@ from lna_meas.noise import ZERO_CELSIUS  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 CELLS = ("lna_core", "lna_bias", "lna_switch")
 ABSENT = "not in this run"
-MODEL_ROWS = {"model_s21": "s21_error_db", "iip3": "iip3_dbm", "p1db": "p1db_in_dbm"}
+FIXED_VIEWS = {"logic": "RTL with a behavioural model", "flow": "the flow's Liberty corners"}
 MODEL_FIGURES = ("s21_error_db", "iip3_dbm", "p1db_in_dbm", "model_s21_high_db", "transistor_s21_high_db",
                  "model_gain_step_db", "transistor_gain_step_db", "model_nf_high_db", "transistor_nf_high_db",
                  "model_nf_low_db", "transistor_nf_low_db", "model_detector_step_db",
@@ -86,7 +86,27 @@ def netlist_label(folder) -> str:
     # signoff heads each drawn cell that it extracted with a comment in the bench's netlist
     text = read_text(Path(folder) / "cells.spice")
     drawn = re.findall(r"^\* (\S+), extracted by Magic$", text, re.MULTILINE)
-    return f"extracted {', '.join(drawn)}" if drawn else "schematic"
+    return f"extracted cells ({', '.join(drawn)})" if drawn else "schematic"
+
+
+def is_model_bench(bench: str) -> bool:
+    return bench == "model" or bench.startswith("model_")
+
+
+def folder_name(where: str) -> str:
+    return re.sub(r"[ =]", "_", where)
+
+
+def view(run, bench: str, where: str) -> str:
+    # The logic and flow benches simulate no netlist of the macro, so their view is fixed. Every
+    # other bench is labelled from the netlist that it ran, and a bench named model or model_* runs
+    # the Verilog-A model fitted to that netlist.
+    if bench in FIXED_VIEWS:
+        return FIXED_VIEWS[bench]
+    label = netlist_label(bench_folder(run, bench, folder_name(where)))
+    if is_model_bench(bench):
+        return f"model fitted to the {label}"
+    return label
 
 
 def run_kelvin(folder) -> float:
@@ -129,8 +149,8 @@ def read_report(run) -> dict:
         raise RunError(f"{shown(path)}: no {error} in the report") from None
 
 
-def model_corners(run) -> list[str]:
-    return [corner for corner in CORNERS if (Path(run) / "spec" / "model" / corner).is_dir()]
+def model_corners(run, bench: str = "model") -> list[str]:
+    return [corner for corner in CORNERS if (Path(run) / "spec" / bench / corner).is_dir()]
 
 
 def model_figures(run, corner: str) -> dict:
@@ -267,11 +287,11 @@ def characteristics(specs, run, model_run, values: dict, report: dict, model_rep
     rows = []
     for spec in specs:
         name = spec["name"]
-        bench = spec["figure"].split(".")[0]
-        if bench == "model" and model_run != run:
+        bench, figure = spec["figure"].split(".", 1)
+        if is_model_bench(bench) and model_run != run:
             source_run, judged_by = model_run, model_report
-            figures = {corner: model_figures(model_run, corner)[MODEL_ROWS[name]]
-                       for corner in model_corners(model_run)}
+            figures = {corner: printed(bench_folder(model_run, bench, corner) / "command.log", figure)
+                       for corner in model_corners(model_run, bench)}
         else:
             source_run, judged_by = run, report
             figures = values.get(name, {})
@@ -279,9 +299,7 @@ def characteristics(specs, run, model_run, values: dict, report: dict, model_rep
             rows.append([name, limit_text(spec), "-", "-", "-", ABSENT, "-", shown(source_run)])
             continue
 
-        labels = {netlist_label(bench_folder(source_run, bench, re.sub(r"[ =]", "_", where))) for where in figures}
-        if bench == "model":
-            labels = {f"model fitted to {label}" for label in labels}
+        views = {view(source_run, bench, where) for where in figures}
         least = min(figures, key=figures.get)
         greatest = max(figures, key=figures.get)
         typical = "tt" if "tt" in figures else next(iter(figures)) if len(figures) == 1 else None
@@ -291,10 +309,10 @@ def characteristics(specs, run, model_run, values: dict, report: dict, model_rep
             f"{number(figures[typical])} ({typical})" if typical else "-",
             f"{number(figures[greatest])} ({greatest})",
             status_text(spec, judged_by, figures),
-            "; ".join(sorted(labels)),
+            "; ".join(sorted(views)),
             f"{shown(source_run)}, {len(figures)} {'run' if len(figures) == 1 else 'runs'}",
         ])
-    return rst_table(["Row", "Limit", "Least", "Typical", "Greatest", "Status", "Netlist", "Run"], rows,
+    return rst_table(["Row", "Limit", "Least", "Typical", "Greatest", "Status", "View", "Run"], rows,
                      widths=[12, 10, 12, 12, 12, 8, 20, 14])
 
 
@@ -307,14 +325,14 @@ def corner_table(heading: str, quantities, figures: dict, title: str) -> list[st
 
 
 def origin(run, benches, corners) -> str:
-    labels = sorted({netlist_label(bench_folder(run, bench, corner)) for bench in benches for corner in corners})
+    views = sorted({view(run, bench, corner) for bench in benches for corner in corners})
     names = " and ".join(benches) + (" benches" if len(benches) > 1 else " bench")
-    return f"{names}, {'; '.join(labels) or 'no corner'}, run {shown(run)}"
+    return f"{names}, {'; '.join(views) or 'no corner'}, run {shown(run)}"
 
 
 def model_origin(run, corners) -> str:
-    labels = sorted({netlist_label(bench_folder(run, "model", corner)) for corner in corners})
-    return f"model fitted to {'; '.join(labels) or 'no run'}, run {shown(run)}"
+    views = sorted({view(run, "model", corner) for corner in corners})
+    return f"{'; '.join(views) or 'model, no run'}, run {shown(run)}"
 
 
 def states_table(run) -> list[str]:
@@ -397,11 +415,11 @@ def source_text(run, model_run, report: dict) -> list[str]:
     failed = ", ".join(report["failed"]) or "none"
     return textwrap.wrap(f"The tables and plots of this datasheet are generated by ``make plots RUN={shown(run)}"
             + ("" if model_run == run else f" MODEL_RUN={shown(model_run)}") + "``, which runs "
-            "``doc/plots.py`` and ``doc/datasheet_tables.py``. The transistor figures are from the signoff run "
-            f"``{shown(run)}`` (signoff {report['version']}, verdict {report['verdict']}, failed checks: {failed}), "
-            "and the model figures "
-            f"from {model} (model bench at {corners}). A corner that the run did not reach reads "
-            f"'{ABSENT}'.", 100, break_on_hyphens=False, break_long_words=False)
+            "``doc/plots.py`` and ``doc/datasheet_tables.py``. The figures of the extracted cells, the schematic, "
+            f"the RTL and the flow are from the signoff run ``{shown(run)}`` (signoff {report['version']}, verdict "
+            f"{report['verdict']}, failed checks: {failed}), and the model figures from {model} (model bench at "
+            f"{corners}). A corner that the run did not reach reads '{ABSENT}'.",
+            100, break_on_hyphens=False, break_long_words=False)
 
 
 # WRITING

@@ -17,7 +17,8 @@ from PIL import Image  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from datasheet_tables import (CELLS, CORNERS, ROOT, RunError, bench_folder, detector_levels,  # noqa: E402
-                              model_corners, model_curves, model_figures, netlist_label, run_kelvin, shown)
+                              model_corners, model_curves, model_figures, netlist_label, run_kelvin, shown,
+                              view)
 
 import noise_post  # noqa: E402
 import sparam_post  # noqa: E402
@@ -120,7 +121,7 @@ def plot_two_tone(model_run: Path, corner: str, output: Path) -> None:
     axes.legend(fontsize=8, loc="lower right")
     tones = " and ".join(f"{tone / 1e9:g}" for tone in sweep["tones_hz"])
     heading(figure, f"model bench at {corner}, two tones at {tones} GHz, high gain",
-            f"model fitted to {netlist_label(folder)}", f"run {shown(model_run)}")
+            view(model_run, "model", corner), f"run {shown(model_run)}")
     save(figure, output / "two_tone.png")
 
 
@@ -146,7 +147,7 @@ def plot_detector(run: Path, model_run: Path, corner: str, output: Path) -> None
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
     heading(figure, f"detector transfer at {corner}",
-            f"model fitted to {netlist_label(model_folder)}, run {shown(model_run)}",
+            f"{view(model_run, 'model', corner)}, run {shown(model_run)}",
             f"detector bench on {transistor_label}, run {shown(run)}")
     save(figure, output / "detector.png")
 

@@ -24,6 +24,9 @@ SPECS = [
     {"name": "hold_droop", "figure": "hold.droop_mv", "max": 0.5, "corners": ["ff_cold"]},
     {"name": "iip3", "figure": "model.iip3_dbm", "min": -14, "unit": "dBm"},
     {"name": "logic_bench", "figure": "logic.failures", "max": 0},
+    {"name": "logic_reset", "figure": "logic.unknown_outputs", "max": 0},
+    {"name": "flow_setup_slack", "figure": "flow.setup_slack_ns", "min": 0, "unit": "ns"},
+    {"name": "model_gain_step", "figure": "model_step.model_gain_step_db", "min": 6, "unit": "dB"},
 ]
 
 
@@ -101,8 +104,31 @@ def test_garbled_values_fail(tmp_path):
 
 
 def test_netlist_labels():
-    assert tables.netlist_label(RUN / "spec" / "sparam" / "tt") == "extracted lna_core, lna_switch"
+    assert tables.netlist_label(RUN / "spec" / "sparam" / "tt") == "extracted cells (lna_core, lna_switch)"
     assert tables.netlist_label(RUN / "spec" / "hold" / "ff_cold_temp_85") == "schematic"
+
+
+def test_views():
+    assert tables.view(RUN, "sparam", "ff_cold") == "extracted cells (lna_core, lna_switch)"
+    assert tables.view(RUN, "hold", "ff_cold temp=85") == "schematic"
+    assert tables.view(RUN, "detector", "tt sample 1") == "extracted cells (lna_core, lna_switch)"
+    assert tables.view(RUN, "model", "tt") == "model fitted to the extracted cells (lna_core)"
+    assert tables.view(RUN, "model_step", "tt") == "model fitted to the extracted cells (lna_core)"
+    assert tables.view(RUN, "logic", "tt") == "RTL with a behavioural model"
+    assert tables.view(RUN, "flow", "tt") == "the flow's Liberty corners"
+
+
+def test_view_without_netlist_fails(tmp_path):
+    with pytest.raises(tables.RunError, match="no such bench directory"):
+        tables.view(RUN, "power", "tt")
+    with pytest.raises(tables.RunError, match="no such bench directory"):
+        tables.view(RUN, "model", "ss_hot")
+    (tmp_path / "spec" / "sparam" / "tt").mkdir(parents=True)
+    with pytest.raises(tables.RunError, match="no such file"):
+        tables.view(tmp_path, "sparam", "tt")
+    (tmp_path / "spec" / "sparam" / "tt" / "cells.spice").write_text("\n")
+    with pytest.raises(tables.RunError, match="empty file"):
+        tables.view(tmp_path, "sparam", "tt")
 
 
 # CHARACTERISTICS
@@ -114,7 +140,7 @@ def test_least_and_greatest_in_both_orders():
     assert rows["gain_step"][2:5] == ["7.089 (tt)", "7.089 (tt)", "7.225 (ff_cold)"]
     assert rows["s21_high"][1] == ">= 10 dB"
     assert rows["s21_high"][5] == "met"
-    assert rows["s21_high"][6] == "extracted lna_core, lna_switch"
+    assert rows["s21_high"][6] == "extracted cells (lna_core, lna_switch)"
 
 
 def test_own_corner_model_and_absent_rows():
@@ -122,8 +148,38 @@ def test_own_corner_model_and_absent_rows():
     assert rows["hold_droop"][2:7] == ["0.19 (ff_cold temp=85)"] * 3 + ["met", "schematic"]
     assert rows["iip3"][2] == "-10.6 (tt)"
     assert rows["iip3"][5] == "pending"
-    assert rows["iip3"][6] == "model fitted to extracted lna_core"
+    assert rows["iip3"][6] == "model fitted to the extracted cells (lna_core)"
     assert rows["logic_bench"][5] == "not in this run"
+
+
+def test_views_of_rows():
+    rows = characteristics()
+    assert rows["logic_reset"][5:7] == ["met", "RTL with a behavioural model"]
+    assert rows["flow_setup_slack"][5:7] == ["met", "the flow's Liberty corners"]
+    assert rows["model_gain_step"][2] == "7.108 (tt)"
+    assert rows["model_gain_step"][6] == "model fitted to the extracted cells (lna_core)"
+
+
+def test_model_rows_from_a_model_run(tmp_path):
+    # With a model run of its own, a model row reads the bench's log there and not the run's values
+    model_run = tmp_path / "model_run"
+    shutil.copytree(RUN, model_run)
+    log = model_run / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("iip3_dbm = -10.6032", "iip3_dbm = -7.2011"))
+    values = tables.read_values(RUN)
+    report = tables.read_report(RUN)
+    with pytest.raises(tables.RunError, match="model_step/tt/command.log: no such file"):
+        tables.characteristics(SPECS, RUN, model_run, values, report, None)
+    shutil.rmtree(model_run / "spec" / "model_step")
+    rows = rows_of(tables.characteristics(SPECS, RUN, model_run, values, report, None))
+    assert rows["iip3"][2] == "-7.201 (tt)"
+    assert rows["iip3"][5] == "not judged in this run"
+    assert rows["iip3"][6] == "model fitted to the extracted cells (lna_core)"
+    assert rows["model_gain_step"][5] == "not in this run"
+    assert rows["s21_high"][2] == "16.39 (ff_cold)"
+    log.write_text(log.read_text().replace("iip3_dbm = -7.2011", "iip3_dbm = -7.2O11"))
+    with pytest.raises(tables.RunError, match="not a number"):
+        tables.characteristics(SPECS, RUN, model_run, values, report, None)
 
 
 def test_model_files():
