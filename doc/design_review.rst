@@ -300,6 +300,88 @@ flow was reviewed by running ``make flow`` and reading its reports.
      - The transistors' IM3 has slopes of 2.0 and 2.65 between -40 and -30 dBm per tone, and none
        of seventeen slips tried for the model fault moved the model's IIP3 below -14 dBm.
      - Model fault not built
-     - Open: model_fault stays on ``signoff/pending`` (design notes, "Model fault: no slip found
-       that fails a row of the model").
-     - ``make linearity`` record
+     - Open at the time, with model_fault on ``signoff/pending``. The slopes came from a floor of
+       the transient (K1), and the model fault is settled without a third circuit fault (K6).
+     - ``make linearity`` record; K1 and K6 below
+
+Review of the model bench and its records
+-----------------------------------------
+
+The signed-off macro was reviewed by reading the model, its bench and its records, and by running
+the model bench's two-tone deck of the transistors at tt on the extracted cells: with its own
+settings, with the step held at tmax, and at a fixed trapezoidal step with longer settling. The
+figures of the failing cases come from those runs, at -30 dBm per tone unless a level is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - With the deck's adaptive Gear step (reltol 1e-4, 5 ns of settling) every bin from 5.60 to
+       5.95 GHz sits on a floor near -50 dBc, and the IM3 only 11 dB above it. Step control follows
+       the 50 MHz beat and modulates the gain at the IM3 offset. With the step held at tmax the
+       floor falls by more than 30 dB and the single-level IIP3 reads -5.65 dBm instead of
+       -10.47 dBm. A fixed 4.88 ps trapezoidal step with 45 ns of settling reads IM3 slopes of 2.98
+       and 3.00 from -40 to -30 dBm and an intercept of -7.14 to -7.20 dBm.
+     - Blocks iip3 (the row judged the transient, not the circuit)
+     - A fixed step that error control never cuts, with tstep equal to tmax so that the record
+       holds exactly its N + 1 points, and trapezoidal integration. At least 20 ns of settling
+       past the 21 kohm gate feeds before the record. One run with the step halved and one at
+       reltol 1e-5 must each move the IM3 by less than 0.5 dB.
+     - iip3 at every corner, from two levels of the transistors' slope-3 window; the halving and
+       reltol runs, made once and recorded in doc/linearity.rst
+   * - K2
+     - The bin check compares the free neighbouring bins with the tone at 30 dB, while the IM3
+       lies 39 to 52 dB under the tone, so a record whose floor sits 11 dB under the IM3 passes.
+     - Lets an unsound record through
+     - The free bins and the fifth-order products must lie at least 20 dB under the IM3, and an
+       intercept is taken only where the IM3 slope is 3 within 0.2.
+     - tests/test_spectrum.py, including a slowly drifting tone that must fail; iip3 at every
+       corner
+   * - K3
+     - The third-order term is scaled until the model's single-level IIP3 equals the transistors'
+       reading at -30 dBm, so the model's intercept restates one transistor reading (-10.49
+       against -10.47 dBm at tt), and the datasheet showed that reading as the check.
+     - iip3 restates one reading
+     - The third-order term is fitted over the transistors' slope-3 window. The bench prints the
+       transistors' intercept beside the model's, and their difference, and the datasheet names
+       the transistors' intercept as the fit's target.
+     - iip3 at every corner; the two intercepts in the datasheet's linearity table and in
+       doc/linearity.rst (``make linearity`` at the four corners)
+   * - K4
+     - The third-order term is split 50/50 between k3 and i_limit by a typed choice, so the model's
+       compression, and the p1db row with it, is that choice. At -20 dBm per tone the transistors
+       compress by 1.4 dB and the model by 2.0 dB. The detector law is fitted through two levels,
+       and square_tau and r_det are typed.
+     - p1db set by a typed value
+     - i_limit is fitted to a compression run of the transistors (the gain at two or three single-tone
+       levels up to about -15 dBm). The detector law is fitted over three or more levels and
+       its residual printed. square_tau and r_det come from a run or carry the reason why they
+       cannot matter.
+     - p1db at every corner; the model bench's compression fit and detector residual, printed at
+       every corner
+   * - K5
+     - Each state's gm is set from the S21 magnitude at 5.775 GHz, and s21_error_db compares the
+       S21 magnitude at 5.775 GHz, so model_s21 can fail only through the fixture.
+     - model_s21 cannot catch a poor fit
+     - model_s21 keeps its figure, which the specification's row defines at 5.775 GHz in the
+       high-gain state. An own row compares the model with the transistors over the band.
+     - own row model_s21_band: the worst difference of the S21 magnitude over 5.725 to 5.825 GHz
+       in both gain states, at most 1 dB, at every corner
+   * - K6
+     - No planted fault moves a figure of the model, and model_fault stood on ``signoff/pending``
+       as a third circuit fault. The seventeen slips tried for it were read through the floor of
+       K1, and two of them only made the bench's own fit refuse, which moves no figure.
+     - Model fault not built
+     - The specification's two circuit faults are open_ls and weak_gain_switch. The model's
+       fitted gain step gets its own row on a short command bench (the transistors'
+       S-parameters, the linear fit and the model's S-parameter run), and weak_gain_switch a
+       second ``[[fault]]`` entry on that row. model_fault is off ``signoff/pending`` (design
+       notes, "Model fault: the second circuit fault, and seventeen slips read through a floor").
+     - own row model_gain_step (the model's fitted step, at least 6 dB at every corner); faults
+       check, weak_gain_switch on gain_step and on model_gain_step
