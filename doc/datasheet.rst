@@ -205,10 +205,18 @@ not reach reads 'not in this run'.
 Every row of the specification and every row the project adds is listed below. Least and greatest
 are taken over all the runs of a row, which are the four corners for most rows, the mismatch samples
 for a row that names samples, and the row's own corner or crossing otherwise. The typical figure is
-the one at tt. The netlist column says whether the transistors were the extracted cells or the
-schematic, or whether the figure comes from the model. The detector, holds, comparator and logic
-buffers are not drawn, so they are schematic in every run. A row whose bench is not in the run
-reads 'not in this run'.
+the one at tt. A row whose bench is not in the run reads 'not in this run'.
+
+The view column says what was simulated:
+
+- extracted cells: the drawn core, bias and switch extracted from their layout, named in the column.
+  The detector, holds, comparator and logic buffers are not drawn, so they are schematic in every
+  run.
+- schematic: every cell as a schematic.
+- model: the Verilog-A model, fitted at each corner to the extracted cells of that corner.
+- RTL with a behavioural model: the sequencer's RTL around a model of the detector path with levels
+  typed in from tt runs.
+- the flow's Liberty corners: the routed sequencer, timed at the flow's slow and fast corners.
 
 .. begin generated: characteristics
 
@@ -528,6 +536,13 @@ Figures in mV are hold_droop (differential droop over 1 us) and comparator_skew_
 latches pass for a good part and fail for the two bad sequences of the system bench (no RF, and the
 tone raised by the nominal step in the low-gain phase).
 
+The model_s21 row compares the model with the transistors at 5.775 GHz in the high-gain state,
+where the fit sets the model's transconductance. It shows that the fit took and is not an
+independent check. model_s21_band compares the S21 magnitude over the whole band in both states.
+model_gain_step holds the model's fitted gain step to the specification's limit for the gain step,
+so that a slip in the gain switch reaches a row of the model through the fit (the planted fault
+weak_gain_switch).
+
 Gain states
 -----------
 
@@ -584,12 +599,21 @@ referred to a source at 290 K.
 Linearity
 ---------
 
-The specification holds IIP3 and the input P1dB on the model, because a two-tone record is too long
-for a transistor run at every corner. The model's third-order term is fitted so that its IIP3 from
-one two-tone level at -30 dBm a tone matches the transistors' figure from the same level and fixture.
-IIP3 is then read from the intercept of the fundamental and third-order lines over five levels from
--40 to -30 dBm a tone, with tones at 5.75 and 5.8 GHz. The transistors' single-level figure is shown
-beside it as the check.
+The specification holds IIP3 and the input P1dB on the model, because a two-tone sweep of the
+transistors at every corner is too long for CI. The tones are at 5.75 and 5.8 GHz, on the 50 MHz
+bins of a coherent record. At each corner the transistors' two-tone runs at a fixed step, after at
+least 20 ns of settling, at two levels of their slope-3 window. The model's third-order term is
+fitted over that window, and its current limit (i_limit) to a single-tone compression run of the
+transistors. IIP3 is then read from the intercept of the model's fundamental and third-order lines.
+An intercept is taken only where the third-order slope is 3 within 0.2 and the fifth-order products
+and the free bins lie at least 20 dB under the IM3.
+
+The transistors' intercept is the target of the fit, so the model's intercept agrees with it by
+construction. The table shows both, and their difference, to show how closely the fit reached its
+target, not as an independent check of the model. In the same way the model's P1dB restates the
+transistors' compression that i_limit was fitted to. The sweep from about -45 to -25 dBm a tone at
+the four corners, for the transistors and the model, is recorded in ``doc/linearity.rst`` by
+``make linearity``.
 
 .. begin generated: linearity
 
@@ -813,20 +837,32 @@ The model holds:
 - A series R, L and parallel tank in front of the input capacitance, whose voltage drives the
   transconductance, fitted to the transistors' differential input reflection from 5.0 to 6.6 GHz.
 - One transconductance and one output network (shunt G and C with a series R, L, C branch) for each
-  gain state, fitted to the output reflection and to S21 at 5.775 GHz.
-- A third-order term on the gate voltage (k3) and a tanh limit of the output current (i_limit),
-  which share the compressive coefficient equally.
+  gain state. The output network is fitted to the output reflection, and the transconductance so
+  that the model's S21 at 5.775 GHz equals the transistors' in that state.
+- A third-order term on the gate voltage (k3) and a tanh limit of the output current (i_limit).
+  The third-order term is fitted to the transistors' IM3 over their slope-3 window, and i_limit to
+  their compression.
 - A white noise source in series with the input, fitted to the high-gain input noise at 5.775 GHz.
   ngspice 45 reads no noise from the model's output source, so the low-gain NF is not fitted.
 - A detector that averages the square of the differential output over square_tau, gives det_gain
-  times the amplitude to the power det_power, and settles with det_tau. It is fitted to the
-  detector's levels at the output amplitudes of -25 dBm in both states, from a run of the detector
-  path alone.
+  times the amplitude to the power det_power, and settles with det_tau. The law is fitted over
+  three or more output amplitudes from a run of the detector path alone, and the model bench
+  prints its residual.
 
 Note that the model is fitted in band. It does not model the common mode or the response far from
 5.775 GHz, so out-of-band stability is judged on the transistors alone (the stability row).
 
-Model against transistors, at each corner where the model bench ran:
+Model against transistors, at each corner where the model bench ran. Most of these figures are the
+fit's own targets, so their agreement shows that the fit took and does not check the model:
+
+- S21 in the high-gain state, and the gain step, because both transconductances are set from S21 at
+  5.775 GHz.
+- The high-gain NF, because the input noise source is set from it.
+- The detector step, because the detector law is fitted to the detector path's levels.
+
+The low-gain NF is not fitted, so it is the one comparison in this table that the fit does not set.
+The model_s21_band row in the electrical characteristics compares S21 over the whole band in both
+states rather than at the frequency of the fit alone.
 
 .. begin generated: agreement
 
