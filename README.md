@@ -39,7 +39,9 @@ logic_drivers rows run on schematic cells alone. The model_s21, iip3 and p1db fi
 Verilog-A model, fitted at each corner to the extracted transistors of that corner by the model
 bench; the logic and flow rows come from the sequencer's RTL and its OpenROAD flow. A row marked met
 holds at every corner it names; the figure shown is the one at tt, or at the row's own corner, or the
-worst mismatch sample. The hold_droop and comparator_skew_mismatch figures are in mV.
+worst mismatch sample. The hold_droop and comparator_skew_mismatch figures are in mV. The script
+labels each row with its view: extracted cells, schematic, model fitted to the extracted cells, RTL
+with a behavioural model, or the flow's Liberty corners.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
@@ -88,15 +90,21 @@ current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3
 model's S21 error is 0.047 dB at its worst (ss_hot), its IIP3 -11.20 dBm at ff_cold and its P1dB
 -20.09 dBm at ff_cold. On the extracted cells the core has about 2 dB more gain and 0.65 dB less NF
 at tt than on its schematic (14.9 dB and 3.90 dB in the last whole run on the schematic), and the stretch rows nf_typical (3.24 dB) and p1db
-are met.
+are met. The model's S21 error is small by construction, because the fit sets each state's
+transconductance from S21 at 5.775 GHz, the frequency that model_s21 compares. The IIP3 and P1dB of
+this run were read through a two-tone whose floor near -50 dBc pinned the transistors' single-level
+IIP3, and the model was fitted to that reading (`doc/design_review.rst`, K1 and K3).
 
 `signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 35 of 35 items
 (4567 s) and the faults check at 3 of 3 (255 s): the planted faults open_ls, weak_gain_switch and
 early_pass_latch failed s21_high (4.3 dB at its worst corner), gain_step (1.94 dB) and logic_bench
 (189 failures) on their patched copies. The three cells'
 own configurations ended SIGNOFF PASS, and the layout fault short_source_strap failed LVS in
-`signoff/lna_core.toml`. The third circuit fault, a slip that moves a figure of the model, is not
-built: `signoff/pending` holds model_fault, and `doc/design_notes.rst` records the seventeen slips tried.
+`signoff/lna_core.toml`. In that run no fault moved a figure of the model, and `signoff/pending` held
+model_fault. The specification asks for two circuit faults, one of which moves a figure of the model,
+and open_ls and weak_gain_switch are those two. weak_gain_switch now has a second entry on the
+model's own row model_gain_step, and model_fault is off `signoff/pending`. `doc/design_notes.rst`
+keeps the seventeen slips tried earlier as a record of the old two-tone.
 
 The crossings of the specified ranges beyond the four corners are in `doc/crossings.rst`, from
 `make crossings`, with one section for the schematic and one for the extracted cells. On the
@@ -230,21 +238,29 @@ loaded by signoff through `[spice] osdi`. It holds an input loop and tank that g
 transconductance per gain state with a third-order term and a soft limit into an output tank, one
 input noise source, and the detector's transfer as a power law of the output amplitude with its
 settling. The model bench (`benches/model_bench.py`) fits it at each corner from runs of the extracted
-transistors of that corner: S-parameters in both states, `.noise`, a short detector run at -25 dBm and a
-20 ns coherent two-tone transient at -30 dBm per tone (5.75 and 5.8 GHz, on 50 MHz bins), whose IM3
-bins set the third-order term. It then simulates the model and prints s21_error_db, iip3_dbm (intercept
-of the slope-1 and slope-3 lines of a five-level two-tone sweep from -40 to -30 dBm per tone),
-p1db_in_dbm, and, for the record, the model's NF, gain step and detector step beside the transistors',
-and the transistors' single-level IIP3. The fitted card is written to
+transistors of that corner: S-parameters in both states, `.noise`, a detector run over three or more
+levels, a single-tone compression run, and a coherent two-tone transient (5.75 and 5.8 GHz, on 50 MHz
+bins) at a fixed step at two levels of the transistors' slope-3 window. The third-order term is fitted
+over that window and the soft limit to the compression run. The bench then simulates the model and
+prints s21_error_db, the worst S21 difference over the band in both states (model_s21_band), iip3_dbm,
+p1db_in_dbm, the transistors' intercept beside the model's with their difference, and, for the record,
+the model's NF, gain step and detector step beside the transistors'. The fitted card is written to
 `RUN/spec/model/CORNER/model_params.spice`, and `doc/datasheet.rst` says how to use it.
+
+Note that S21 at 5.775 GHz, the gain step, the high-gain NF, the detector step and the transistors'
+intercept are targets of the fit. The model's agreement with them shows that the fit took and is no
+independent check of the model. The low-gain NF and the S21 over the band are not fitted. The
+model_gain_step row holds the model's fitted gain step to 6 dB at every corner on a short command bench
+of its own (the transistors' S-parameters, the linear fit and the model's S-parameter run), so that a
+slip in the gain switch reaches the model through the fit.
 
 `make linearity` ran once, on 2026-12-24 at commit 3450862 with the core, bias and switch
 extracted, and its record is `doc/linearity.rst`. It ended with a failed run at every corner: the
 transistors' IM3 rises with slopes of 1.98 from -40 to -35 dBm per tone and 2.65 from -35 to -30 dBm
 at tt, so no three adjacent levels have slopes near 1 and 3 and their intercept is left blank. At
 -40 dBm per tone the transistors' fifth-order products at tt are 3.4 dB below IM3, which suggests a
-floor of the transient near -76 dBm rather than a third-order term there; that was not checked
-further. The model's intercepts over its own levels were -10.51 dBm at tt, -10.39 at ss_cold, -7.62
+floor of the transient near -76 dBm rather than a third-order term there. The review of the model
+bench later found that floor in the two-tone's step control (`doc/design_review.rst`, K1). The model's intercepts over its own levels were -10.51 dBm at tt, -10.39 at ss_cold, -7.62
 at ss_hot and -11.07 at ff_cold.
 
 The logic bench (`benches/logic_bench.py`) runs two simulations of `rtl/lna_selftest.sv`. The
