@@ -90,10 +90,10 @@ current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3
 model's S21 error is 0.047 dB at its worst (ss_hot), its IIP3 -11.20 dBm at ff_cold and its P1dB
 -20.09 dBm at ff_cold. On the extracted cells the core has about 2 dB more gain and 0.65 dB less NF
 at tt than on its schematic (14.9 dB and 3.90 dB in the last whole run on the schematic), and the stretch rows nf_typical (3.24 dB) and p1db
-are met. The model's S21 error is small by construction, because the fit sets each state's
-transconductance from S21 at 5.775 GHz, the frequency that model_s21 compares. The IIP3 and P1dB of
-this run were read through a two-tone whose floor near -50 dBc pinned the transistors' single-level
-IIP3, and the model was fitted to that reading (`doc/design_review.rst`, K1 and K3).
+are met. That S21 error is small by construction, because the fit sets each state's
+transconductance from S21 at 5.775 GHz, the frequency that model_s21 compares. The model's IIP3 and
+P1dB in this run follow a third-order term fitted to the transistors' single-level IIP3, which a floor
+near -50 dBc in their two-tone pinned (`doc/design_review.rst`, K1 and K3).
 
 `signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 35 of 35 items
 (4567 s) and the faults check at 3 of 3 (255 s): the planted faults open_ls, weak_gain_switch and
@@ -250,7 +250,7 @@ the model's NF, gain step and detector step beside the transistors'. The fitted 
 Note that S21 at 5.775 GHz, the gain step, the high-gain NF, the detector step and the transistors'
 intercept are targets of the fit. The model's agreement with them shows that the fit took and is no
 independent check of the model. The low-gain NF and the S21 over the band are not fitted. The
-model_gain_step row holds the model's fitted gain step to 6 dB at every corner on a short command bench
+model_gain_step row holds the model's fitted gain step to at least 6 dB at every corner on a short command bench
 of its own (the transistors' S-parameters, the linear fit and the model's S-parameter run), so that a
 slip in the gain switch reaches the model through the fit.
 
@@ -260,8 +260,9 @@ transistors' IM3 rises with slopes of 1.98 from -40 to -35 dBm per tone and 2.65
 at tt, so no three adjacent levels have slopes near 1 and 3 and their intercept is left blank. At
 -40 dBm per tone the transistors' fifth-order products at tt are 3.4 dB below IM3, which suggests a
 floor of the transient near -76 dBm rather than a third-order term there. The review of the model
-bench later found that floor in the two-tone's step control (`doc/design_review.rst`, K1). The model's intercepts over its own levels were -10.51 dBm at tt, -10.39 at ss_cold, -7.62
-at ss_hot and -11.07 at ff_cold.
+bench later traced that floor to the two-tone's step control (`doc/design_review.rst`, K1). The
+model's intercepts over its own levels were -10.51 dBm at tt, -10.39 at ss_cold, -7.62 at ss_hot and
+-11.07 at ff_cold.
 
 The logic bench (`benches/logic_bench.py`) runs two simulations of `rtl/lna_selftest.sv`. The
 self-checking testbench `tb/lna_selftest_tb.sv` (Verilator, `--binary --timing`) puts the sequencer
