@@ -326,13 +326,14 @@ figures of the failing cases come from those runs, at -30 dBm per tone unless a 
        5.95 GHz sits on a floor near -50 dBc, and the IM3 only 11 dB above it. Step control follows
        the 50 MHz beat and modulates the gain at the IM3 offset. With the step held at tmax the
        floor falls by more than 30 dB and the single-level IIP3 reads -5.65 dBm instead of
-       -10.47 dBm. A fixed 4.88 ps trapezoidal step with 45 ns of settling reads IM3 slopes of 2.98
-       and 3.00 from -40 to -30 dBm and an intercept of -7.14 to -7.20 dBm.
-     - Blocks iip3 (the row judged the transient, not the circuit)
+       -10.47 dBm (Gear at about 18 points a period, which damps the tones by 1.9 dB). A fixed
+       4.88 ps trapezoidal step with 45 ns of settling reads IM3 slopes of 2.98 and 3.00 from -40
+       to -30 dBm and an intercept of -7.14 to -7.20 dBm.
+     - iip3 judges the transient, not the circuit
      - A fixed step that error control never cuts, with tstep equal to tmax so that the record
-       holds exactly its N + 1 points, and trapezoidal integration. At least 20 ns of settling
-       past the 21 kohm gate feeds before the record. One run with the step halved and one at
-       reltol 1e-5 must each move the IM3 by less than 0.5 dB.
+       holds exactly its N + 1 points. At least 20 ns of settling past the 21 kohm gate feeds
+       before the record. One run with the step halved and one at reltol 1e-5 must each move the
+       IM3 by less than 0.5 dB.
      - iip3 at every corner, from two levels of the transistors' slope-3 window; the halving and
        reltol runs, made once and recorded in doc/linearity.rst
    * - K2
