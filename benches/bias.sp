@@ -91,20 +91,18 @@ echo "unity_gain_hz = $&unity_hz"
 
 * CORE CURRENT AGAINST THE INDUCTOR DC RESISTANCE
 * The replica's rppd copies stay as sized while the DC resistance of every core inductor is halved,
-* then doubled, to show how far the core current depends on that estimate.
+* then doubled, to show how far the core current depends on that estimate. These two are operating
+* points, not start-ups: the transient above has shown the start-up, and the start-up branch leaves
+* the loop no state without current.
 alterparam ind_q10 rdc_scale=0.5
 reset
-tran 2n 6u uic
-meas tran ls_p_half find i(l.xamp.xlsp.l1) at=5.9u
-meas tran ls_n_half find i(l.xamp.xlsn.l1) at=5.9u
-let core_half_ma = 1000 * (ls_p_half + ls_n_half)
+op
+let core_half_ma = 1000 * (i(l.xamp.xlsp.l1) + i(l.xamp.xlsn.l1))
 echo "core_current_rdc_half_ma = $&core_half_ma"
 alterparam ind_q10 rdc_scale=2
 reset
-tran 2n 6u uic
-meas tran ls_p_double find i(l.xamp.xlsp.l1) at=5.9u
-meas tran ls_n_double find i(l.xamp.xlsn.l1) at=5.9u
-let core_double_ma = 1000 * (ls_p_double + ls_n_double)
+op
+let core_double_ma = 1000 * (i(l.xamp.xlsp.l1) + i(l.xamp.xlsn.l1))
 echo "core_current_rdc_double_ma = $&core_double_ma"
 .endc
 .end
