@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lna_meas.spectrum import SpectrumError, intercept  # noqa: E402
+from lna_meas.spectrum import (FLOOR_UNDER_IM3_DB, FUNDAMENTAL_SLOPE_TOLERANCE,  # noqa: E402
+                               INTERMOD_SLOPE_TOLERANCE, SpectrumError, intercept)
 
 sys.path.insert(0, str(ROOT / "benches"))
 from crossings import sections  # noqa: E402  the record's sections by title, as for the crossings
@@ -21,7 +22,6 @@ from crossings import sections  # noqa: E402  the record's sections by title, as
 RECORD = ROOT / "doc" / "linearity.rst"
 BUILD = ROOT / "build" / "linearity"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-SLOPE_TOLERANCE = 0.15  # as in intercept(), 3 times this on the IM3 slope
 
 
 class RecordError(ValueError):
@@ -30,19 +30,22 @@ class RecordError(ValueError):
 
 # LEVELS WITH SLOPES 1 AND 3
 
-def weak_window(input_dbm, fundamental_dbm, intermod_dbm, tolerance: float = SLOPE_TOLERANCE) -> list[int]:
+def weak_window(input_dbm, fundamental_dbm, intermod_dbm, fifth_margin_db=None) -> list[int]:
     """Indices of the longest run of adjacent levels whose steps have slopes near 1 and 3.
 
-    A level without a result (None) ends a run. Of two runs equally long, the lower one is taken.
+    A level without a result (None), or whose fifth order lies less than 20 dB under its IM3,
+    ends a run. Of two runs equally long, the lower one is taken.
     """
-    if not len(input_dbm) == len(fundamental_dbm) == len(intermod_dbm):
+    if fifth_margin_db is None:
+        fifth_margin_db = [None] * len(input_dbm)
+    if not len(input_dbm) == len(fundamental_dbm) == len(intermod_dbm) == len(fifth_margin_db):
         raise RecordError("levels, fundamentals and products differ in count")
     measured = []
-    for point in zip(input_dbm, fundamental_dbm, intermod_dbm):
+    for point, margin in zip(zip(input_dbm, fundamental_dbm, intermod_dbm), fifth_margin_db):
         if None in point:
             measured.append(False)
         elif all(math.isfinite(value) for value in point):
-            measured.append(True)
+            measured.append(margin is None or margin >= FLOOR_UNDER_IM3_DB)
         else:
             raise RecordError(f"a level is not finite: {point}")
     if any(high <= low for low, high in zip(input_dbm, input_dbm[1:])):
@@ -58,20 +61,21 @@ def weak_window(input_dbm, fundamental_dbm, intermod_dbm, tolerance: float = SLO
             step = input_dbm[index] - input_dbm[run[-1]]
             fundamental_slope = (fundamental_dbm[index] - fundamental_dbm[run[-1]]) / step
             intermod_slope = (intermod_dbm[index] - intermod_dbm[run[-1]]) / step
-            if abs(fundamental_slope - 1) > tolerance or abs(intermod_slope - 3) > 3 * tolerance:
+            if (abs(fundamental_slope - 1) > FUNDAMENTAL_SLOPE_TOLERANCE
+                    or abs(intermod_slope - 3) > INTERMOD_SLOPE_TOLERANCE):
                 run = []
         run = run + [index]
         if len(run) > len(best):
             best = run
-    if len(best) < 3:
-        raise RecordError("fewer than three adjacent levels have slopes near 1 and 3")
+    if len(best) < 2:
+        raise RecordError("no two adjacent levels have slopes near 1 and 3 with the fifth order 20 dB under the IM3")
     return best
 
 
 def fitted_iip3(input_dbm, fundamental_dbm, intermod_dbm, window: list[int]) -> float:
     def pick(values):
         return [values[index] for index in window]
-    return intercept(pick(input_dbm), pick(fundamental_dbm), pick(intermod_dbm), SLOPE_TOLERANCE).iip3_dbm
+    return intercept(pick(input_dbm), pick(fundamental_dbm), pick(intermod_dbm)).iip3_dbm
 
 
 # ONE CORNER
@@ -80,10 +84,16 @@ def columns(entries: list[dict]):
     levels = [entry["input_dbm"] for entry in entries]
     fundamental = [entry.get("fundamental_dbm") for entry in entries]
     intermod = [entry.get("intermod_dbm") for entry in entries]
+    margins = []
     for entry in entries:
-        if "error" not in entry and (entry.get("fundamental_dbm") is None or entry.get("intermod_dbm") is None):
-            raise RecordError(f"level {entry['input_dbm']} dBm holds neither a result nor an error")
-    return levels, fundamental, intermod
+        if "error" in entry:
+            margins.append(None)
+            continue
+        needed = ("fundamental_dbm", "intermod_dbm", "lower_intermod_dbm", "upper_intermod_dbm", "fifth_dbm")
+        if any(entry.get(key) is None for key in needed):
+            raise RecordError(f"level {entry['input_dbm']} dBm holds neither a whole result nor an error")
+        margins.append(min(entry["lower_intermod_dbm"], entry["upper_intermod_dbm"]) - entry["fifth_dbm"])
+    return levels, fundamental, intermod, margins
 
 
 def local_slopes(levels, values) -> list:
@@ -96,7 +106,6 @@ def local_slopes(levels, values) -> list:
 
 
 def level_iip3(levels, fundamental, intermod) -> list:
-    # Each level's own intercept, as the CI takes it at -30 dBm
     return [None if None in (fund, im3) else level + (fund - im3) / 2
             for level, fund, im3 in zip(levels, fundamental, intermod)]
 
@@ -113,12 +122,12 @@ def evaluate(data: dict) -> dict:
         result["failures"].append("no transistor level was measured")
         return result
 
-    levels, fundamental, intermod = columns(transistors)
+    levels, fundamental, intermod, margins = columns(transistors)
     result["transistor_slopes"] = local_slopes(levels, intermod)
     result["transistor_level_iip3"] = level_iip3(levels, fundamental, intermod)
     window = None
     try:
-        window = weak_window(levels, fundamental, intermod)
+        window = weak_window(levels, fundamental, intermod, margins)
         result["window"] = [levels[index] for index in window]
         result["transistor_iip3"] = fitted_iip3(levels, fundamental, intermod, window)
     except (RecordError, SpectrumError) as error:
@@ -126,7 +135,7 @@ def evaluate(data: dict) -> dict:
     if not model:
         return result
 
-    model_levels, model_fundamental, model_intermod = columns(model)
+    model_levels, model_fundamental, model_intermod, model_margins = columns(model)
     if model_levels != levels:
         raise RecordError("the model was swept over other levels than the transistors")
     result["model_slopes"] = local_slopes(levels, model_intermod)
@@ -134,9 +143,11 @@ def evaluate(data: dict) -> dict:
     try:
         # Without a weak region of the transistors the model's own is used, and the record says so
         if window is None:
-            window = weak_window(levels, model_fundamental, model_intermod)
+            window = weak_window(levels, model_fundamental, model_intermod, model_margins)
         if any(model_fundamental[index] is None for index in window):
             raise RecordError("the model has no result at a level of the fit")
+        if any(model_margins[index] < FLOOR_UNDER_IM3_DB for index in window):
+            raise RecordError("the model's fifth order lies less than 20 dB under its IM3 at a level of the fit")
         result["model_window"] = [levels[index] for index in window]
         result["model_iip3"] = fitted_iip3(levels, model_fundamental, model_intermod, window)
     except (RecordError, SpectrumError) as error:
@@ -274,18 +285,23 @@ HEAD = """Linearity
 
 This record is written by ``benches/linearity.py`` (``make linearity``). At each corner the model
 bench runs with ``MODEL_SWEEP=full``, so the transistors' coherent two-tone transient (5.75 and
-5.8 GHz, high gain) runs at five levels per tone instead of one. The model is fitted as in
-CI, with its third-order term taken from the transistors' level at -30 dBm, and then runs the same
-five levels. Output powers are into the 100-ohm differential load, and IM3 is the stronger of the
-two third-order products. The fifth-order column is the stronger product at 3 f1 - 2 f2 or
-3 f2 - 2 f1, next to the IM3 bins.
+5.8 GHz, high gain) runs at five levels per tone from -45 to -25 dBm instead of the two of CI. The
+transient holds a fixed trapezoidal step of 9.77 ps, settles for 20 ns and records 20 ns. The model
+is fitted as in CI, with its third-order term set over the transistors' levels at -35 and -30 dBm
+and the share of its soft limit set by the transistors' single-tone compression at -20 and
+-15 dBm. It then runs the same five levels. Output powers are into the 100-ohm differential load,
+and IM3 is the stronger of the two third-order products. The fifth-order column is the stronger
+product at 3 f1 - 2 f2 or 3 f2 - 2 f1.
 
 Both intercepts come from lines of slope 1 and 3 fitted over the same levels. These are the longest
-run of adjacent levels, at least three, whose steps have slopes within 0.15 of 1 and 0.45 of 3 for
-the transistors. Where the transistors have no such run, the model's lines are fitted over its own
-run and the transistors' IIP3 is left blank. The IIP3 at a single level is the input level plus
-half the ratio of fundamental to IM3, as CI takes it at -30 dBm. The model's P1dB comes from the bench's single-tone sweep at 5.75 GHz. Each
-section holds the last run at its corner, and a run rewrites only its own corners.
+run of adjacent levels, at least two, whose steps have slopes within 0.15 of 1 and 0.2 of 3 for
+the transistors, and where the fifth-order products lie at least 20 dB under the weaker IM3. A
+level whose bins of the seventh and ninth orders lie less than 20 dB under the weaker IM3 is not
+read at all, because its record holds a floor or has not settled. Where the transistors have no
+such run, the model's lines are fitted over its own run and the transistors' IIP3 is left blank.
+The IIP3 at a single level is the input level plus half the ratio of fundamental to IM3. The
+model's P1dB comes from the bench's single-tone sweep at 5.8 GHz. Each section holds the last run at
+its corner, and a run rewrites only its own corners.
 """
 
 

@@ -21,24 +21,39 @@ import noise_post  # noqa: E402
 import sparam_post  # noqa: E402
 from lna_meas import mixed_mode, network_from_raw, read_raw, value_at  # noqa: E402
 from lna_meas.noise import ZERO_CELSIUS  # noqa: E402
-from lna_meas.spectrum import (compression_point, dbm, intercept, settling_time_constant,  # noqa: E402
-                               single_level_iip3, spectrum, two_tone)
+from lna_meas.spectrum import (FLOOR_UNDER_IM3_DB, TwoTone, compression_point, dbm,  # noqa: E402
+                               fixed_step_record, intercept, settling_time_constant, single_level_iip3,
+                               spectrum, two_tone)
 from model import fit  # noqa: E402
 
 CENTRE = 5.775e9  # Hz
 FIT_BAND = (5.0e9, 6.6e9)  # Hz
 SOURCE_RESISTANCE = 100.0  # ohm, differential
-TONES = (5.75e9, 5.8e9)  # Hz, on the 50 MHz bins of the two-tone deck
-RECORD = 20e-9  # s
-DETECTOR_INPUT_DBM = -25.0
-TWO_TONE_DBM = -30.0  # per tone, for the transistors' third-order term
+TONES = (5.75e9, 5.8e9)  # Hz, on the 50 MHz bins of the two-tone record
+STEP = 9.765625e-12  # s, every transient of the bench runs at this fixed step
+SETTLE = 20e-9  # s, before each record
+RECORD = 20e-9  # s, two tones
+SINGLE_RECORD = 10e-9  # s, 58 periods of the single tone
+SINGLE_TONE = TONES[1]  # Hz, compression runs
+WINDOW_DBM = (-35.0, -30.0)  # per tone, the transistors' two-tone levels that the fit uses
+SINGLE_DBM = (-20.0, -15.0)  # the transistors' compression run
+SHARES = (0.05, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0)  # of the third-order term in the soft limit, tried on compression
 MODEL_TWO_TONE_DBM = (-40.0, -37.5, -35.0, -32.5, -30.0)
 COMPRESSION_DBM = (-40.0, *range(-30, -9))
+DETECTOR_INPUT_DBM = -25.0
+DETECTOR_EXTRA_DBM = (-22.0, -29.0)  # high gain, beside -25 dBm in both states
 DETECTOR_CURVE_DBM = tuple(float(level) for level in range(-40, -19))
 NOISE_UNIT = 1e-9  # V/sqrt(Hz), calibration run
-SQUARE_TAU = 1e-9  # s, the model's own averaging of the output square
-SWEEP_DBM = (-40.0, -35.0, -30.0, -25.0, -20.0)  # per tone, MODEL_SWEEP=full only
+SWEEP_DBM = (-45.0, -40.0, -35.0, -30.0, -25.0)  # per tone, MODEL_SWEEP=full only
+TRANSIENT_JOBS = 2  # transistor transients at once, beside the bench's other runs
 STEP_START = 10e-9 + math.floor(45e-9 * CENTRE + 0.5) / CENTRE  # s, as in model_detector.sp
+
+# Kept at fixed values because neither can move a figure. square_tau leaves 1.4 % of ripple at
+# twice the carrier ahead of det_tau, and the fit takes it out of det_tau, so the settling it
+# adds is fitted. det_out drives the tester's 1 Mohm and 50 pF, so r_det moves the level by
+# 1 ppm and adds 50 ps to a settling of tens of ns.
+SQUARE_TAU = 1e-9  # s
+R_DET = 1.0  # ohm
 
 MODEL_INSTANCE = ("ndut rf_inp rf_inn rf_outp rf_outn gain_hi det_out vdd vddd 0 itabi_lna_fit\n"
                   "rirefload iref 0 10k noisy=0\n")
@@ -149,25 +164,40 @@ def write_model(folder: Path, parameters: dict) -> None:
     (folder / "model_params.spice").write_text("\n".join(lines) + "\n")
 
 
-def tone_control(levels, emf_pairs, prefix: str) -> str:
+def tone_control(emf_pairs, prefix: str, record: float = RECORD) -> str:
+    # The step is held at tmax and trtol is raised, so that error control never cuts it. Left
+    # to error control, the step followed the 50 MHz beat and modulated the gain at exactly the
+    # IM3 offset. Nothing is linearized: the record must hold its own points, see tone_spectrum.
+    stop = SETTLE + record + STEP
     lines = [".control", "set num_threads=1", "set filetype=ascii"]
     for index, (low, high) in enumerate(emf_pairs):
         lines += [f"alterparam emf_low = {low!r}", f"alterparam emf_high = {high!r}", "reset",
-                  "save rf_outp rf_outn", "tran 9.765625p 25n 5n 9.765625p",
-                  "let out = v(rf_outp) - v(rf_outn)", "linearize out", f"write {prefix}_{index}.raw out",
-                  "destroy all"]
+                  "option method=trap trtol=1e6", "save rf_outp rf_outn",
+                  f"tran {STEP!r} {stop!r} {SETTLE!r} {STEP!r}",
+                  "let out = v(rf_outp) - v(rf_outn)", f"write {prefix}_{index}.raw out", "destroy all"]
     lines.append(".endc\n")
     return "\n".join(lines)
 
 
-def tone_spectrum(path: Path):
+def tone_spectrum(path: Path, record: float = RECORD):
     plot = read_raw(path)
-    return spectrum(plot["time"], plot["out"], RECORD)
+    time, values = fixed_step_record(plot["time"], plot["out"], STEP, record)
+    return spectrum(time, values, record)
+
+
+def single_tone_dbm(path: Path) -> float:
+    tone = tone_spectrum(path, SINGLE_RECORD)
+    tone.check_coherent([SINGLE_TONE])
+    return float(dbm(tone.at(SINGLE_TONE), SOURCE_RESISTANCE))
+
+
+def upper_tone_dbm(tones: TwoTone) -> float:
+    return float(dbm(tones.upper_tone, SOURCE_RESISTANCE))
 
 
 # TRANSISTORS
 
-def transistor_runs(decks: Decks, kelvin: float) -> dict:
+def linear_runs(decks: Decks, kelvin: float) -> dict:
     out = {}
 
     log = decks.run("macro_sparam", decks.prepare("model_macro_sparam.sp"))
@@ -182,31 +212,46 @@ def transistor_runs(decks: Decks, kelvin: float) -> dict:
     out["noise"] = noise_post.measure(decks.folder / "noise", kelvin)
     out["inoise"] = [centre_inoise(decks.folder / "noise", state) for state in ("high", "low")]
 
-    # Output amplitudes at -25 dBm, from the S21 of the same fixture
-    incident = emf(DETECTOR_INPUT_DBM) / 2
-    amplitude_high = incident * 10 ** (out["sparam"]["s21_high_db"] / 20)
-    amplitude_low = incident * 10 ** (out["sparam"]["s21_low_db"] / 20)
-    log = decks.run("detector", decks.prepare("model_detector.sp", params={
-        "amplitude_high": amplitude_high, "amplitude_low": amplitude_low}))
+    # Output amplitudes from the S21 of the same fixture
+    gains = {name: 10 ** (out["sparam"][f"s21_{name}_db"] / 20) for name in ("high", "low")}
+    amplitudes = {"amplitude_high": emf(DETECTOR_INPUT_DBM) / 2 * gains["high"],
+                  "amplitude_low": emf(DETECTOR_INPUT_DBM) / 2 * gains["low"],
+                  "amplitude_3": emf(DETECTOR_EXTRA_DBM[0]) / 2 * gains["high"],
+                  "amplitude_4": emf(DETECTOR_EXTRA_DBM[1]) / 2 * gains["high"]}
+    log = decks.run("detector", decks.prepare("model_detector.sp", params=amplitudes))
     plot = read_raw(decks.folder / "detector" / "detector.raw")
+    first = plot["time"] <= 100e-9
     out["detector"] = {
-        "amplitude_high": amplitude_high, "amplitude_low": amplitude_low,
+        "amplitudes": list(amplitudes.values()),
+        "levels": [echoed(log, f"level_{name}_mv") / 1000 for name in ("high", "low", "3", "4")],
         "zero": echoed(log, "zero_v"),
-        "level_high": echoed(log, "level_high_mv") / 1000, "level_low": echoed(log, "level_low_mv") / 1000,
-        "tau": settling_time_constant(plot["time"], plot["v(det_out)"], STEP_START, 90e-9),
+        "tau": settling_time_constant(plot["time"][first], plot["v(det_out)"][first], STEP_START, 90e-9),
     }
-
-    if full_sweep():
-        out["sweep"] = transistor_sweep(decks)
-        tones = out["sweep"][TWO_TONE_DBM]
-        if isinstance(tones, str):
-            raise BenchError(f"the fit's own level failed: {tones}")
-    else:
-        decks.run("twotone", decks.prepare("model_twotone.sp", params={
-            "emf_low": emf(TWO_TONE_DBM), "emf_high": emf(TWO_TONE_DBM)}))
-        tones = two_tone(tone_spectrum(decks.folder / "twotone" / "twotone.raw"), *TONES)
-    out["iip3_single"] = single_level_iip3(TWO_TONE_DBM, tones)
     return out
+
+
+def transistor_two_tone(decks: Decks, level: float) -> TwoTone:
+    name = level_name(level)
+    decks.run(name, decks.prepare("model_twotone.sp", control=tone_control([(emf(level), emf(level))], "tones")))
+    return two_tone(tone_spectrum(decks.folder / name / "tones_0.raw"), *TONES)
+
+
+def transistor_tone(decks: Decks, level: float) -> float:
+    name = level_name(level, "tone")
+    decks.run(name, decks.prepare("model_twotone.sp", control=tone_control([(0.0, emf(level))], "tone",
+                                                                            SINGLE_RECORD)))
+    return single_tone_dbm(decks.folder / name / "tone_0.raw")
+
+
+def window_checked(levels, tones: list, who: str):
+    # The intercept of the slope-1 and slope-3 lines over these levels, where the fifth order
+    # lies far enough under the IM3
+    for level, result in zip(levels, tones):
+        if result.fifth_under_im3_db < FLOOR_UNDER_IM3_DB:
+            raise BenchError(f"{who} at {level:g} dBm: fifth order only {result.fifth_under_im3_db:.1f} dB "
+                             f"under the IM3, the level is outside the weak region")
+    return intercept(levels, [dbm(result.fundamental, SOURCE_RESISTANCE) for result in tones],
+                     [dbm(result.intermod, SOURCE_RESISTANCE) for result in tones])
 
 
 # FULL SWEEP
@@ -218,35 +263,8 @@ def full_sweep() -> bool:
     return mode == "full"
 
 
-def level_name(level: float) -> str:
-    return f"twotone_{'m' if level < 0 else 'p'}{abs(level):g}".replace(".", "p")
-
-
-def transistor_sweep(decks: Decks) -> dict:
-    # One run per level, in parallel. A failed level is kept as its error text, so that the
-    # other levels are still measured and the record names it.
-    # The fifth-order products sit on the bins next to the IM3 bins, so they show how far the
-    # tones' own skirts reach there.
-    low, high = TONES
-    fifth = {}
-
-    def one(level):
-        name = level_name(level)
-        try:
-            decks.run(name, decks.prepare("model_twotone.sp", params={"emf_low": emf(level), "emf_high": emf(level)}))
-            spec = tone_spectrum(decks.folder / name / "twotone.raw")
-            fifth[level] = max(spec.at(3 * low - 2 * high), spec.at(3 * high - 2 * low))
-            return two_tone(spec, *TONES)
-        except Exception as error:
-            return f"{name}: {type(error).__name__}: {error}"
-
-    with ThreadPoolExecutor(max_workers=len(SWEEP_DBM)) as pool:
-        results = list(pool.map(one, SWEEP_DBM))
-    SWEEP_RECORD["transistors"] = [tone_record(level, result) for level, result in zip(SWEEP_DBM, results)]
-    for entry in SWEEP_RECORD["transistors"]:
-        if "error" not in entry:
-            entry["fifth_dbm"] = float(dbm(fifth[entry["input_dbm"]], SOURCE_RESISTANCE))
-    return dict(zip(SWEEP_DBM, results))
+def level_name(level: float, kind: str = "twotone") -> str:
+    return f"{kind}_{'m' if level < 0 else 'p'}{abs(level):g}".replace(".", "p")
 
 
 def tone_record(level: float, result) -> dict:
@@ -256,7 +274,9 @@ def tone_record(level: float, result) -> dict:
             "fundamental_dbm": float(dbm(result.fundamental, SOURCE_RESISTANCE)),
             "intermod_dbm": float(dbm(result.intermod, SOURCE_RESISTANCE)),
             "lower_intermod_dbm": float(dbm(result.lower_intermod, SOURCE_RESISTANCE)),
-            "upper_intermod_dbm": float(dbm(result.upper_intermod, SOURCE_RESISTANCE))}
+            "upper_intermod_dbm": float(dbm(result.upper_intermod, SOURCE_RESISTANCE)),
+            "fifth_dbm": float(dbm(result.fifth, SOURCE_RESISTANCE)),
+            "floor_dbm": float(dbm(result.floor, SOURCE_RESISTANCE))}
 
 
 SWEEP_RECORD: dict = {}
@@ -288,17 +308,72 @@ def fit_linear(macro) -> dict:
 
 
 def model_noise(decks: Decks, parameters: dict, name: str, density: float, kelvin: float):
-    write_model(decks.folder, {**parameters, "noise_in": density})
-    decks.run(name, decks.prepare("noise.sp", model=True))
+    decks.run(name, model_deck(decks, {**parameters, "noise_in": density}, name, "noise.sp"))
     folder = decks.folder / name
     return [centre_inoise(folder, state) for state in ("high", "low")], noise_post.measure(folder, kelvin)
 
 
+def model_deck(decks: Decks, parameters: dict, name: str, deck: str, control: str | None = None) -> str:
+    # Each model run reads its own parameter file, so that runs with other parameters can go at once
+    folder = decks.folder / name
+    folder.mkdir(exist_ok=True)
+    write_model(folder, parameters)
+    text = decks.prepare(deck, model=True, control=control)
+    return text.replace(str(decks.folder / "model_params.spice"), str(folder / "model_params.spice"))
+
+
 def model_two_tone(decks: Decks, parameters: dict, name: str, levels) -> list:
-    write_model(decks.folder, parameters)
     pairs = [(emf(level), emf(level)) for level in levels]
-    decks.run(name, decks.prepare("model_twotone.sp", model=True, control=tone_control(levels, pairs, "tones")))
+    decks.run(name, model_deck(decks, parameters, name, "model_twotone.sp", tone_control(pairs, "tones")))
     return [two_tone(tone_spectrum(decks.folder / name / f"tones_{index}.raw"), *TONES) for index in range(len(levels))]
+
+
+def model_tones(decks: Decks, parameters: dict, name: str, levels) -> list:
+    pairs = [(0.0, emf(level)) for level in levels]
+    decks.run(name, model_deck(decks, parameters, name, "model_twotone.sp", tone_control(pairs, "tone", SINGLE_RECORD)))
+    return [single_tone_dbm(decks.folder / name / f"tone_{index}.raw") for index in range(len(levels))]
+
+
+def gain_drops(reference: TwoTone, reference_dbm: float, outputs, levels) -> list:
+    # Single-tone gain below the small-signal gain of the upper tone in the lowest two-tone run
+    small_signal = upper_tone_dbm(reference) - reference_dbm
+    return [small_signal - (output - level) for output, level in zip(outputs, levels)]
+
+
+def window_iip3(decks: Decks, parameters: dict, name: str) -> float:
+    return window_checked(WINDOW_DBM, model_two_tone(decks, parameters, name, WINDOW_DBM), "model").iip3_dbm
+
+
+def third_order(decks: Decks, parameters: dict, target_iip3: float, target_drops) -> dict:
+    # A first guess from the macro's own gate transfer, and one trial run over the window to
+    # take in the fixture. The share of the soft limit is then fitted to the transistors'
+    # compression, and the total rescaled once more over the window, because the limit's
+    # higher orders move the IM3 a little at -30 dBm.
+    network = fit.InputNetwork(*(parameters[name] for name in ("r_in", "l_in", "c_in", "g_tank", "c_tank", "l_tank")))
+    gate_gain = complex(np.mean(fit.gate_transfer(np.array(TONES), network)))
+    total = fit.cubic_for_intercept(target_iip3, gate_gain)
+    gm = parameters["gm_high"]
+
+    def with_share(total, share):
+        k3, i_limit = fit.split_cubic(total, gm, share)
+        return {**parameters, "k3": k3, "i_limit": i_limit}
+
+    trial = window_iip3(decks, with_share(total, 0.5), "model_trial")
+    total = fit.rescale_cubic(total, trial, target_iip3)
+
+    def drops(share):
+        name = f"model_share_{round(100 * share):03d}"
+        trial = with_share(total, share)
+        reference = model_two_tone(decks, trial, f"{name}_reference", WINDOW_DBM[:1])[0]
+        return gain_drops(reference, WINDOW_DBM[0], model_tones(decks, trial, name, SINGLE_DBM), SINGLE_DBM)
+
+    with ThreadPoolExecutor(max_workers=TRANSIENT_JOBS + 1) as pool:
+        model_drops = list(pool.map(drops, SHARES))
+    share = fit.fit_share(SHARES, model_drops, target_drops)
+
+    check = window_iip3(decks, with_share(total, share.share), "model_rescale")
+    total = fit.rescale_cubic(total, check, target_iip3)
+    return {"parameters": with_share(total, share.share), "share": share, "total": total}
 
 
 def main() -> int:
@@ -312,7 +387,7 @@ def main() -> int:
         full = full_sweep()
         if full:
             SWEEP_RECORD.update(corner=os.environ.get("SIGNOFF_CORNER", ""), netlist=os.environ["SIGNOFF_NETLIST"],
-                                levels_dbm=list(SWEEP_DBM), fit_level_dbm=TWO_TONE_DBM)
+                                levels_dbm=list(SWEEP_DBM), fit_levels_dbm=list(WINDOW_DBM))
         figures = bench(decks, kelvin)
     except Exception as error:
         print(f"model_bench: {type(error).__name__}: {error}", file=sys.stderr)
@@ -337,36 +412,54 @@ def write_sweep(folder: Path) -> None:
 
 
 def bench(decks: Decks, kelvin: float) -> dict:
-    transistors = transistor_runs(decks, kelvin)
+    # TRANSISTORS
+    # The transients go first, and the linear runs and their fits beside them
+    full = full_sweep()
+    levels = SWEEP_DBM if full else WINDOW_DBM
+    with ThreadPoolExecutor(max_workers=TRANSIENT_JOBS) as pool:
+        pending = {level: pool.submit(transistor_two_tone, decks, level) for level in levels}
+        pending_tones = [pool.submit(transistor_tone, decks, level) for level in SINGLE_DBM]
+        transistors = linear_runs(decks, kelvin)
 
-    # LINEAR PART
-    parameters = fit_linear(transistors["macro"])
-    detector = transistors["detector"]
-    det_gain, det_power = fit.detector_law(detector["amplitude_high"], detector["level_high"],
-                                           detector["amplitude_low"], detector["level_low"])
-    parameters.update({
-        "i_supply": transistors["supply_ma"] / 1000,
-        "det_zero": detector["zero"], "det_gain": det_gain, "det_power": det_power,
-        "det_tau": max(detector["tau"] - SQUARE_TAU, 0.1e-9), "square_tau": SQUARE_TAU, "r_det": 1.0,
-    })
+        # LINEAR PART
+        parameters = fit_linear(transistors["macro"])
+        detector = transistors["detector"]
+        law = fit.detector_law(detector["amplitudes"], detector["levels"])
+        parameters.update({
+            "i_supply": transistors["supply_ma"] / 1000,
+            "det_zero": detector["zero"], "det_gain": law.gain, "det_power": law.power,
+            "det_tau": max(detector["tau"] - SQUARE_TAU, 0.1e-9), "square_tau": SQUARE_TAU, "r_det": R_DET,
+        })
 
-    # NOISE
-    # One source, fitted in the high-gain state
-    baseline, _ = model_noise(decks, parameters, "model_noise_off", 0.0, kelvin)
-    unit_run, _ = model_noise(decks, parameters, "model_noise_unit", NOISE_UNIT, kelvin)
-    parameters["noise_in"] = fit.noise_densities(baseline[:1], unit_run[:1], transistors["inoise"][:1], NOISE_UNIT)[0]
-    _, model_nf = model_noise(decks, parameters, "model_noise", parameters["noise_in"], kelvin)
+        # NOISE
+        # One source, fitted in the high-gain state
+        baseline, _ = model_noise(decks, parameters, "model_noise_off", 0.0, kelvin)
+        unit_run, _ = model_noise(decks, parameters, "model_noise_unit", NOISE_UNIT, kelvin)
+        parameters["noise_in"] = fit.noise_densities(baseline[:1], unit_run[:1], transistors["inoise"][:1], NOISE_UNIT)[0]
+        _, model_nf = model_noise(decks, parameters, "model_noise", parameters["noise_in"], kelvin)
+
+        results = {}
+        for level, future in pending.items():
+            try:
+                results[level] = future.result()
+            except Exception as error:
+                if not full:
+                    raise
+                results[level] = f"{level_name(level)}: {type(error).__name__}: {error}"
+        single_outputs = [future.result() for future in pending_tones]
+
+    if full:
+        SWEEP_RECORD["transistors"] = [tone_record(level, result) for level, result in results.items()]
+    failed = [results[level] for level in WINDOW_DBM if isinstance(results[level], str)]
+    if failed:
+        raise BenchError(f"a level of the fit failed: {failed[0]}")
+    window = [results[level] for level in WINDOW_DBM]
+    transistor_lines = window_checked(WINDOW_DBM, window, "transistors")
+    transistor_drops = gain_drops(window[0], WINDOW_DBM[0], single_outputs, SINGLE_DBM)
 
     # THIRD-ORDER TERM
-    # A first guess from the macro's own gate transfer, then one trial run at the transistors'
-    # level to take in the fixture, and the coefficient scaled to meet their estimate.
-    network = fit.InputNetwork(*(parameters[name] for name in ("r_in", "l_in", "c_in", "g_tank", "c_tank", "l_tank")))
-    gate_gain = complex(np.mean(fit.gate_transfer(np.array(TONES), network)))
-    guess = fit.cubic_for_intercept(transistors["iip3_single"], gate_gain)
-    parameters["k3"], parameters["i_limit"] = fit.split_cubic(guess, parameters["gm_high"])
-    trial = model_two_tone(decks, parameters, "model_trial", [TWO_TONE_DBM])[0]
-    total = fit.rescale_cubic(guess, single_level_iip3(TWO_TONE_DBM, trial), transistors["iip3_single"])
-    parameters["k3"], parameters["i_limit"] = fit.split_cubic(total, parameters["gm_high"])
+    fitted = third_order(decks, parameters, transistor_lines.iip3_dbm, transistor_drops)
+    parameters = fitted["parameters"]
 
     # MODEL RUNS
     write_model(decks.folder, parameters)
@@ -378,19 +471,14 @@ def bench(decks: Decks, kelvin: float) -> dict:
                        [dbm(tones.fundamental, SOURCE_RESISTANCE) for tones in sweep],
                        [dbm(tones.intermod, SOURCE_RESISTANCE) for tones in sweep])
 
-    write_model(decks.folder, parameters)
-    pairs = [(emf(level), 0.0) for level in COMPRESSION_DBM]
-    decks.run("model_p1db", decks.prepare("model_twotone.sp", model=True,
-                                          control=tone_control(COMPRESSION_DBM, pairs, "tone")))
-    output = []
-    for index in range(len(COMPRESSION_DBM)):
-        tone = tone_spectrum(decks.folder / "model_p1db" / f"tone_{index}.raw")
-        tone.check_coherent([TONES[0]])
-        output.append(dbm(tone.at(TONES[0]), SOURCE_RESISTANCE))
+    output = model_tones(decks, parameters, "model_p1db", COMPRESSION_DBM)
     p1db = compression_point(COMPRESSION_DBM, output)
-    if full_sweep():
+    reference = sweep[MODEL_TWO_TONE_DBM.index(WINDOW_DBM[0])]
+    model_drops = gain_drops(reference, WINDOW_DBM[0], [output[COMPRESSION_DBM.index(level)] for level in SINGLE_DBM],
+                             SINGLE_DBM)
+    if full:
         SWEEP_RECORD.update(p1db_in_dbm=p1db, k3=parameters["k3"], i_limit=parameters["i_limit"],
-                            transistor_iip3_single_dbm=transistors["iip3_single"])
+                            transistor_iip3_dbm=transistor_lines.iip3_dbm)
         try:
             results = model_two_tone(decks, parameters, "model_sweep", SWEEP_DBM)
         except Exception as error:
@@ -402,11 +490,21 @@ def bench(decks: Decks, kelvin: float) -> dict:
 
     write_parameters(decks.folder, parameters)
     write_curves(decks.folder, parameters, model_sparam, sweep, result, log)
-    transistor_step = 10 * math.log10(detector["level_high"] / detector["level_low"])
+    levels_high, levels_low = detector["levels"][:2]
     figures = {
         "s21_error_db": abs(model_sparam["s21_high_db"] - transistors["sparam"]["s21_high_db"]),
         "iip3_dbm": result.iip3_dbm,
         "p1db_in_dbm": p1db,
+        "transistor_iip3_dbm": transistor_lines.iip3_dbm,
+        "iip3_error_db": result.iip3_dbm - transistor_lines.iip3_dbm,
+        "transistor_im3_slope": transistor_lines.intermod_slope,
+        "model_im3_slope": result.intermod_slope,
+        "transistor_floor_under_im3_db": min(20 * math.log10(min(tones.lower_intermod, tones.upper_intermod) / tones.floor)
+                                             for tones in window),
+        "transistor_fifth_under_im3_db": min(tones.fifth_under_im3_db for tones in window),
+        "limit_share": fitted["share"].share,
+        "compression_fit_residual_db": fitted["share"].residual_db,
+        "detector_law_residual_db": law.residual_db,
         "model_s21_high_db": model_sparam["s21_high_db"],
         "transistor_s21_high_db": transistors["sparam"]["s21_high_db"],
         "model_gain_step_db": model_sparam["gain_step_db"],
@@ -416,10 +514,14 @@ def bench(decks: Decks, kelvin: float) -> dict:
         "model_nf_low_db": model_nf["nf_low_db"],
         "transistor_nf_low_db": transistors["noise"]["nf_low_db"],
         "model_detector_step_db": model_step,
-        "transistor_detector_step_db": transistor_step,
-        "transistor_iip3_single_dbm": transistors["iip3_single"],
+        "transistor_detector_step_db": 10 * math.log10(levels_high / levels_low),
+        "transistor_iip3_single_dbm": single_level_iip3(WINDOW_DBM[-1], window[-1]),
         "model_iip3_single_dbm": single_level_iip3(MODEL_TWO_TONE_DBM[-1], sweep[-1]),
     }
+    for level, transistor_drop, model_drop in zip(SINGLE_DBM, transistor_drops, model_drops):
+        tag = level_name(level, "m").split("_")[1]
+        figures[f"transistor_gain_drop_{tag}_db"] = transistor_drop
+        figures[f"model_gain_drop_{tag}_db"] = model_drop
     for name, seconds in decks.times.items():
         figures[f"{name}_run_s"] = seconds
     for name, value in figures.items():

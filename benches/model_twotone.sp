@@ -4,7 +4,7 @@ itabi-lna coherent two-tone transient, high gain
 .include ../cells/ind_q10.spice
 
 * Each tone's open-circuit EMF across the 100-ohm source, sqrt(8 R P) of its available power.
-* Both tones and both third-order products fall on the 50 MHz bins of the 20 ns record.
+* Every product of the two tones falls on the 50 MHz bins of the 20 ns record.
 .param emf_low = 28.28m
 .param emf_high = 28.28m
 .param tone_low = 5.75g
@@ -53,11 +53,15 @@ set num_threads=1
 set filetype=ascii
 save rf_outp rf_outn
 
-* 5 ns to settle, then a 20 ns record of 2048 samples
-tran 9.765625p 25n 5n 9.765625p
+* 20 ns to settle, then a 20 ns record of 2048 steps
+* The step is held at tmax and trtol is raised so that error control never cuts it. With the
+* step left to error control, the step followed the 50 MHz beat and modulated the gain at
+* exactly the IM3 offset. No linearize: the bench checks that the record holds its own 2049
+* points and fails if a step was cut.
+option method=trap trtol=1e6
+tran 9.765625p 40.009765625n 20n 9.765625p
 rusage time
 let out = v(rf_outp) - v(rf_outn)
-linearize out
 write twotone.raw out
 .endc
 .end

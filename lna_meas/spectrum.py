@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -6,6 +7,8 @@ import numpy as np
 BIN_TOLERANCE = 1e-6
 # A coherent tone leaves its neighbours at least this far below it, in dB
 LEAKAGE_FLOOR_DB = 30.0
+# A two-tone record is read only where the bins beyond the fifth order lie this far under the IM3, in dB
+FLOOR_UNDER_IM3_DB = 20.0
 
 
 class SpectrumError(ValueError):
@@ -49,6 +52,30 @@ class Spectrum:
             if neighbours > tone * 10 ** (-LEAKAGE_FLOOR_DB / 20):
                 raise SpectrumError(f"the tone at {frequency:g} Hz leaks into its neighbour bins "
                                     f"({20 * np.log10(neighbours / tone):.1f} dB), it misses its bin")
+
+
+def fixed_step_record(time, values, step: float, record: float):
+    # The last record's worth of a transient run at a fixed step, as its own count + 1 points.
+    # ngspice shortens the final step to land on tstop, so a short last step is dropped first.
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise SpectrumError("time and values differ in shape")
+    if step <= 0 or record <= 0:
+        raise SpectrumError(f"step {step:g} s and record {record:g} s must be positive")
+    count = int(round(record / step))
+    if abs(count * step - record) > BIN_TOLERANCE * record:
+        raise SpectrumError(f"record {record:g} s is not a whole number of {step:g} s steps")
+    if time.size >= 2 and time[-1] - time[-2] < step * (1 - BIN_TOLERANCE):
+        time, values = time[:-1], values[:-1]
+    if time.size < count + 1:
+        raise SpectrumError(f"the run holds {time.size} points, fewer than the record's {count + 1}")
+    time, values = time[-count - 1:], values[-count - 1:]
+    spacing = np.diff(time)
+    if np.any(np.abs(spacing - step) > BIN_TOLERANCE * step):
+        worst = spacing[np.argmax(np.abs(spacing - step))]
+        raise SpectrumError(f"a step of {worst:g} s in the record, not {step:g} s: the simulator cut the step")
+    return time, values
 
 
 def spectrum(time, values, record: float) -> Spectrum:
@@ -96,26 +123,55 @@ class TwoTone:
     intermod: float  # V, the stronger of the two third-order products
     lower_intermod: float  # V, at 2 f1 - f2
     upper_intermod: float  # V, at 2 f2 - f1
+    fifth: float  # V, the stronger of the products at 3 f1 - 2 f2 and 3 f2 - 2 f1
+    floor: float  # V, the strongest bin of the seventh and ninth orders
+    lower_tone: float  # V
+    upper_tone: float  # V
 
     @property
     def ratio_db(self) -> float:
         return 20 * np.log10(self.fundamental / self.intermod)
 
+    @property
+    def fifth_under_im3_db(self) -> float:
+        if self.fifth <= 0:
+            return math.inf
+        return 20 * math.log10(min(self.lower_intermod, self.upper_intermod) / self.fifth)
+
 
 def two_tone(spec: Spectrum, low: float, high: float) -> TwoTone:
+    # Every product of the two tones lies on the grid of their spacing, so the bins next to the
+    # fifth-order products hold only products of the seventh order and above. A numerical floor
+    # or an unsettled record shows there first, and it is judged against the weaker IM3.
     if not low < high:
         raise SpectrumError(f"tones {low:g} and {high:g} Hz are not in rising order")
-    spec.check_coherent([low, high], occupied=[2 * low - high, 2 * high - low])
-    lower = spec.at(2 * low - high)
-    upper = spec.at(2 * high - low)
+    spacing = high - low
+    for frequency in (low, high):
+        if spec.at(frequency) <= 0:
+            raise SpectrumError(f"no signal at {frequency:g} Hz")
+    lower = spec.at(low - spacing)
+    upper = spec.at(high + spacing)
     if min(lower, upper) <= 0:
         raise SpectrumError("a third-order product is exactly zero")
+    fifth = max(spec.at(low - 2 * spacing), spec.at(high + 2 * spacing))
+    floor = max(spec.at(frequency) for frequency in (low - 3 * spacing, low - 4 * spacing,
+                                                     high + 3 * spacing, high + 4 * spacing))
+    weaker = min(lower, upper)
+    if floor > weaker * 10 ** (-FLOOR_UNDER_IM3_DB / 20):
+        raise SpectrumError(f"the bins beyond the fifth order lie {20 * np.log10(weaker / floor):.1f} dB under "
+                            f"the weaker IM3, not {FLOOR_UNDER_IM3_DB:g}: the record holds a floor or has not settled")
     return TwoTone(fundamental=min(spec.at(low), spec.at(high)), intermod=max(lower, upper),
-                   lower_intermod=lower, upper_intermod=upper)
+                   lower_intermod=lower, upper_intermod=upper, fifth=fifth, floor=floor,
+                   lower_tone=spec.at(low), upper_tone=spec.at(high))
 
 
 def single_level_iip3(input_dbm: float, tones: TwoTone) -> float:
     return input_dbm + tones.ratio_db / 2
+
+
+# An intercept is taken only on levels whose lines have these slopes
+FUNDAMENTAL_SLOPE_TOLERANCE = 0.15
+INTERMOD_SLOPE_TOLERANCE = 0.2
 
 
 @dataclass
@@ -126,20 +182,23 @@ class Intercept:
     intermod_slope: float
 
 
-def intercept(input_dbm, fundamental_dbm, intermod_dbm, slope_tolerance: float = 0.15) -> Intercept:
+def intercept(input_dbm, fundamental_dbm, intermod_dbm) -> Intercept:
     input_dbm = np.asarray(input_dbm, dtype=float)
     fundamental_dbm = np.asarray(fundamental_dbm, dtype=float)
     intermod_dbm = np.asarray(intermod_dbm, dtype=float)
     if not input_dbm.shape == fundamental_dbm.shape == intermod_dbm.shape:
         raise SpectrumError("levels, fundamentals and products differ in count")
-    if input_dbm.size < 3:
-        raise SpectrumError("an intercept needs at least three input levels")
+    if input_dbm.size < 2:
+        raise SpectrumError("an intercept needs at least two input levels")
     if not np.all(np.isfinite(np.concatenate([input_dbm, fundamental_dbm, intermod_dbm]))):
         raise SpectrumError("a level is not finite")
+    if np.any(np.diff(input_dbm) <= 0):
+        raise SpectrumError("input levels are not in rising order")
 
     fundamental_slope = np.polyfit(input_dbm, fundamental_dbm, 1)[0]
     intermod_slope = np.polyfit(input_dbm, intermod_dbm, 1)[0]
-    if abs(fundamental_slope - 1) > slope_tolerance or abs(intermod_slope - 3) > 3 * slope_tolerance:
+    if (abs(fundamental_slope - 1) > FUNDAMENTAL_SLOPE_TOLERANCE
+            or abs(intermod_slope - 3) > INTERMOD_SLOPE_TOLERANCE):
         raise SpectrumError(f"slopes {fundamental_slope:.3f} and {intermod_slope:.3f} are not 1 and 3, "
                             f"the levels are outside the weakly non-linear region")
 

@@ -159,24 +159,49 @@ def noise_densities(baseline, unit_run, target, unit):
 
 # DETECTOR
 
-def detector_law(amplitude_high, level_high, amplitude_low, level_low):
-    if not amplitude_high > amplitude_low > 0:
-        raise FitError(f"amplitudes {amplitude_high:g} and {amplitude_low:g} V are not in falling order above 0")
-    if not level_high > level_low > 0:
-        raise FitError(f"detector levels {level_high:g} and {level_low:g} V do not fall with the amplitude")
-    power = math.log(level_high / level_low) / math.log(amplitude_high / amplitude_low)
-    return level_high / amplitude_high ** power, power
+@dataclass
+class DetectorLaw:
+    gain: float  # V at 1 V of amplitude
+    power: float
+    residual_db: float  # worst distance of a level from the law, 20 log10
+
+
+def detector_law(amplitudes, levels) -> DetectorLaw:
+    # level = gain * amplitude^power, by least squares on the logarithms
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if amplitudes.shape != levels.shape or amplitudes.ndim != 1:
+        raise FitError("amplitudes and detector levels differ in count")
+    if amplitudes.size < 3:
+        raise FitError("a detector law needs at least three levels")
+    if not np.all(np.isfinite(np.concatenate([amplitudes, levels]))):
+        raise FitError("an amplitude or a detector level is not finite")
+    if np.any(amplitudes <= 0) or np.any(levels <= 0):
+        raise FitError("amplitudes and detector levels must lie above 0")
+    if np.unique(amplitudes).size != amplitudes.size:
+        raise FitError("two levels share an amplitude")
+    order = np.argsort(amplitudes)
+    if np.any(np.diff(levels[order]) <= 0):
+        raise FitError("a detector level does not rise with the amplitude")
+    power, offset = np.polyfit(np.log(amplitudes), np.log(levels), 1)
+    fitted = np.exp(offset) * amplitudes ** power
+    residual = float(np.max(np.abs(20 * np.log10(levels / fitted))))
+    return DetectorLaw(gain=float(np.exp(offset)), power=float(power), residual_db=residual)
 
 
 # THIRD-ORDER TERM
-# The small-signal third-order coefficient, referred to gm times the gate voltage, is split
-# equally between the model's cubic term and its tanh soft limit.
+# The small-signal third-order coefficient, referred to gm times the gate voltage, is shared
+# between the model's cubic term and its tanh soft limit: k3 - gm^2/(3 i_limit^2). The share in
+# the limit sets how the model compresses beyond the weak region. Above a share of 1 the cubic
+# term turns expansive and the limit harder, which compresses more than a cubic alone.
 
-def split_cubic(total, gm):
+def split_cubic(total, gm, share):
     if not total < 0:
         raise FitError(f"third-order coefficient {total:g} /V^2 is not compressive")
-    k3 = total / 2
-    i_limit = gm * math.sqrt(2 / (3 * -total))
+    if not share > 0:
+        raise FitError(f"share {share:g} of the soft limit is not above 0")
+    k3 = (1 - share) * total
+    i_limit = gm * math.sqrt(1 / (3 * share * -total))
     return k3, i_limit
 
 
@@ -193,3 +218,29 @@ def rescale_cubic(total_trial, iip3_trial_dbm, iip3_target_dbm):
     if total_trial == 0:
         raise FitError("a trial third-order term of zero has no intercept")
     return total_trial * 10 ** ((iip3_trial_dbm - iip3_target_dbm) / 10)
+
+
+@dataclass
+class ShareFit:
+    share: float
+    residual_db: float  # worst distance of the model's gain drop from the transistors', at the share
+
+
+def fit_share(shares, model_drops, target_drops) -> ShareFit:
+    # Gain drops in dB, one row per share tried and one column per level. Each level's drop is
+    # taken as linear in the share between the shares tried, and the least-squares share is
+    # found on a fine grid, so it never leaves the range that was run.
+    shares = np.asarray(shares, dtype=float)
+    model_drops = np.asarray(model_drops, dtype=float)
+    target_drops = np.asarray(target_drops, dtype=float)
+    if shares.ndim != 1 or shares.size < 2 or model_drops.shape != (shares.size, target_drops.size):
+        raise FitError("gain drops do not form one row per share and one column per level")
+    if not np.all(np.isfinite(np.concatenate([shares, model_drops.ravel(), target_drops]))):
+        raise FitError("a gain drop is not finite")
+    if np.any(np.diff(shares) <= 0):
+        raise FitError("shares are not in rising order")
+    grid = np.linspace(shares[0], shares[-1], 2001)
+    drops = np.stack([np.interp(grid, shares, model_drops[:, level]) for level in range(target_drops.size)], axis=1)
+    cost = np.sum((drops - target_drops) ** 2, axis=1)
+    best = int(np.argmin(cost))
+    return ShareFit(share=float(grid[best]), residual_db=float(np.max(np.abs(drops[best] - target_drops))))

@@ -70,6 +70,22 @@ def test_failed_level_ends_a_run():
     assert linearity.weak_window(levels, fundamental, intermod) == [2, 3, 4]
 
 
+@pytest.mark.parametrize("margin, expected", [(19.0, [0, 1]), (21.0, [0, 1, 2, 3, 4])])
+def test_fifth_order_near_the_im3_ends_a_run(margin, expected):
+    levels, fundamental, intermod = ideal()
+    margins = [40.0, 40.0, margin, 40.0, 40.0]
+    assert linearity.weak_window(levels, fundamental, intermod, margins) == expected
+
+
+@pytest.mark.parametrize("slope, expected", [(3.18, [0, 1, 2, 3, 4]), (3.22, [2, 3, 4])])
+def test_im3_slope_within_two_tenths(slope, expected):
+    levels, fundamental, intermod = ideal()
+    # The step from -35 to -30 dBm has this IM3 slope, and the levels above follow it
+    for later in range(2, len(levels)):
+        intermod[later] += (slope - 3) * 5
+    assert linearity.weak_window(levels, fundamental, intermod) == expected
+
+
 def test_no_slope_of_three_fails():
     levels = LEVELS
     fundamental = [level + GAIN for level in levels]
@@ -101,6 +117,7 @@ def test_corner_figures():
     figures = linearity.evaluate(case())
     assert figures["window"] == [-40.0, -35.0, -30.0, -25.0]
     assert figures["transistor_iip3"] == pytest.approx(-6.0, abs=0.01)
+    assert figures["model_window"] == []
     # The model's -40 dBm run failed, so its lines over the same levels cannot be fitted
     assert figures["model_iip3"] is None
     assert any("model_sweep" in failure for failure in figures["failures"])
@@ -109,9 +126,9 @@ def test_corner_figures():
 
 def test_model_intercept_over_the_same_levels():
     data = case()
-    data["model"][0] = {**data["model"][1], "input_dbm": -40.0,
-                        "fundamental_dbm": data["model"][1]["fundamental_dbm"] - 5,
-                        "intermod_dbm": data["model"][1]["intermod_dbm"] - 15}
+    data["model"][1] = {**data["model"][2], "input_dbm": -40.0,
+                        "fundamental_dbm": data["model"][2]["fundamental_dbm"] - 5,
+                        "intermod_dbm": data["model"][2]["intermod_dbm"] - 15}
     figures = linearity.evaluate(data)
     assert figures["failures"] == []
     assert figures["model_iip3"] == pytest.approx(-7.0, abs=0.01)
@@ -125,14 +142,17 @@ def test_bench_error_recorded():
     assert figures["failures"][0].startswith("bench: BenchError")
 
 
-@pytest.mark.parametrize("damage", ["no_level", "no_result"])
+@pytest.mark.parametrize("damage", ["no_level", "no_result", "no_fifth"])
 def test_damaged_case_fails(damage):
     data = case()
     if damage == "no_level":
         del data["transistors"][2]["input_dbm"]
         error = KeyError
-    else:
+    elif damage == "no_result":
         del data["transistors"][2]["intermod_dbm"]
+        error = linearity.RecordError
+    else:
+        del data["transistors"][2]["fifth_dbm"]
         error = linearity.RecordError
     with pytest.raises(error):
         linearity.evaluate(data)

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from lna_meas import RawFileError, read_raw
-from lna_meas.spectrum import (SpectrumError, compression_point, intercept, settling_time_constant,
-                               single_level_iip3, spectrum, two_tone)
+from lna_meas.spectrum import (SpectrumError, compression_point, fixed_step_record, intercept,
+                               settling_time_constant, single_level_iip3, spectrum, two_tone)
 
 LOW, HIGH = 5.75e9, 5.8e9
 RECORD = 20e-9
@@ -70,8 +70,45 @@ def test_swapped_tones_fail():
 
 
 def test_tone_off_its_bin_fails():
-    time, values = record([(LOW + 10e6, 0.1, 0.0), (HIGH, 0.1, 0.0)])
-    with pytest.raises(SpectrumError, match="leaks"):
+    time, values = record([(LOW + 10e6, 0.1, 0.0), (HIGH, 0.1, 0.0), (2 * LOW - HIGH, 1e-3, 0.0), (2 * HIGH - LOW, 1e-3, 0.0)])
+    with pytest.raises(SpectrumError, match="beyond the fifth order"):
+        two_tone(spectrum(time, values, RECORD), LOW, HIGH)
+
+
+def test_fifth_order_and_floor_known():
+    spacing = HIGH - LOW
+    time, values = record([(LOW, 0.1, 0.0), (HIGH, 0.1, 0.0), (LOW - spacing, 1e-3, 0.0), (HIGH + spacing, 2e-3, 0.0),
+                           (LOW - 2 * spacing, 1e-4, 0.0), (HIGH + 3 * spacing, 5e-5, 0.0)])
+    tones = two_tone(spectrum(time, values, RECORD), LOW, HIGH)
+    assert tones.fifth == pytest.approx(1e-4, rel=1e-9)
+    assert tones.floor == pytest.approx(5e-5, rel=1e-9)
+    # Judged against the weaker product
+    assert tones.fifth_under_im3_db == pytest.approx(20.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("floor_at", [LOW - 3 * (HIGH - LOW), HIGH + 4 * (HIGH - LOW)])
+def test_floor_near_the_im3_fails(floor_at):
+    # 51 dB under the tones but only 11 dB under the IM3: a floor that a check against the tone passes
+    time, values = record([(LOW, 0.1, 0.0), (HIGH, 0.1, 0.0), (2 * LOW - HIGH, 1e-3, 0.0), (2 * HIGH - LOW, 1e-3, 0.0),
+                           (floor_at, 2.8e-4, 0.0)])
+    with pytest.raises(SpectrumError, match="11.1 dB under the weaker IM3"):
+        two_tone(spectrum(time, values, RECORD), LOW, HIGH)
+
+
+def test_floor_judged_against_the_weaker_product():
+    time, values = record([(LOW, 0.1, 0.0), (HIGH, 0.1, 0.0), (2 * LOW - HIGH, 1e-2, 0.0), (2 * HIGH - LOW, 1e-3, 0.0),
+                           (LOW - 3 * (HIGH - LOW), 2e-4, 0.0)])
+    with pytest.raises(SpectrumError, match="14.0 dB"):
+        two_tone(spectrum(time, values, RECORD), LOW, HIGH)
+
+
+def test_drifting_tone_fails():
+    # The lower tone drifts by 1 MHz across the record, as a tone that has not settled would
+    time = np.arange(COUNT + 1) * RECORD / COUNT
+    drift = 1e6 / RECORD
+    values = (0.1 * np.cos(2 * math.pi * (LOW * time + drift * time ** 2 / 2)) + 0.1 * np.cos(2 * math.pi * HIGH * time)
+              + 1e-3 * np.cos(2 * math.pi * (2 * LOW - HIGH) * time) + 1e-3 * np.cos(2 * math.pi * (2 * HIGH - LOW) * time))
+    with pytest.raises(SpectrumError, match="beyond the fifth order"):
         two_tone(spectrum(time, values, RECORD), LOW, HIGH)
 
 
@@ -88,7 +125,63 @@ def test_uneven_samples_fail():
         spectrum(time, values, RECORD)
 
 
+# FIXED-STEP RECORDS
+
+def run_points(step=1e-11, count=100, settle=7, last=0.4e-11):
+    time = np.concatenate([np.arange(settle + count + 1) * step + 3e-13, [(settle + count) * step + 3e-13 + last]])
+    return time, np.sin(time * 1e10)
+
+
+def test_fixed_step_record_keeps_its_points():
+    time, values = run_points()
+    kept, kept_values = fixed_step_record(time, values, 1e-11, 100e-11)
+    assert kept.size == 101
+    assert kept[-1] == time[-2]
+    assert kept_values[0] == values[-102]
+    # A last step of full length stays in
+    time, values = run_points(last=1e-11)
+    assert fixed_step_record(time, values, 1e-11, 100e-11)[0][-1] == time[-1]
+
+
+@pytest.mark.parametrize("where", [-3, -100])
+def test_cut_step_fails(where):
+    time, values = run_points()
+    time[where] -= 0.5e-11
+    with pytest.raises(SpectrumError, match="cut the step"):
+        fixed_step_record(time, values, 1e-11, 100e-11)
+
+
+def test_short_run_fails():
+    time, values = run_points(settle=0, count=50)
+    with pytest.raises(SpectrumError, match="fewer than"):
+        fixed_step_record(time, values, 1e-11, 100e-11)
+
+
 # SWEEPS
+
+def test_intercept_of_two_levels():
+    levels = np.array([-35.0, -30.0])
+    result = intercept(levels, levels + 15, 3 * levels + 35)
+    assert result.iip3_dbm == pytest.approx(-10.0)
+    assert result.intermod_slope == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("slope, passes", [(3.15, True), (2.85, True), (3.25, False), (2.75, False)])
+def test_intercept_slope_window(slope, passes):
+    levels = np.array([-35.0, -30.0])
+    intermod = slope * levels + 35
+    if passes:
+        intercept(levels, levels + 15, intermod)
+    else:
+        with pytest.raises(SpectrumError, match="slopes"):
+            intercept(levels, levels + 15, intermod)
+
+
+def test_intercept_levels_in_falling_order_fail():
+    levels = np.array([-30.0, -35.0])
+    with pytest.raises(SpectrumError, match="rising order"):
+        intercept(levels, levels + 15, 3 * levels + 35)
+
 
 def test_intercept_of_slope_lines():
     levels = np.array([-40.0, -35.0, -30.0])
