@@ -21,7 +21,7 @@ import noise_post  # noqa: E402
 import sparam_post  # noqa: E402
 from lna_meas import mixed_mode, network_from_raw, read_raw, value_at  # noqa: E402
 from lna_meas.noise import ZERO_CELSIUS  # noqa: E402
-from lna_meas.spectrum import (FLOOR_UNDER_IM3_DB, TwoTone, compression_point, dbm,  # noqa: E402
+from lna_meas.spectrum import (FLOOR_UNDER_IM3_DB, SpectrumError, TwoTone, compression_point, dbm,  # noqa: E402
                                fixed_step_record, intercept, settling_time_constant, single_level_iip3,
                                spectrum, two_tone)
 from model import fit  # noqa: E402
@@ -345,35 +345,51 @@ def window_iip3(decks: Decks, parameters: dict, name: str) -> float:
 
 
 def third_order(decks: Decks, parameters: dict, target_iip3: float, target_drops) -> dict:
-    # A first guess from the macro's own gate transfer, and one trial run over the window to
-    # take in the fixture. The share of the soft limit is then fitted to the transistors'
-    # compression, and the total rescaled once more over the window, because the limit's
-    # higher orders move the IM3 a little at -30 dBm.
+    # A first guess from the macro's own gate transfer, rescaled once over the window at an even
+    # share. At each share of the soft limit the total is then rescaled until the model's
+    # intercept over the window meets the transistors', and the model's compression is run. The
+    # share is fitted to the transistors' compression, its total taken between those of the
+    # shares around it, and the total rescaled once more over the window.
     network = fit.InputNetwork(*(parameters[name] for name in ("r_in", "l_in", "c_in", "g_tank", "c_tank", "l_tank")))
     gate_gain = complex(np.mean(fit.gate_transfer(np.array(TONES), network)))
-    total = fit.cubic_for_intercept(target_iip3, gate_gain)
+    guess = fit.cubic_for_intercept(target_iip3, gate_gain)
     gm = parameters["gm_high"]
 
     def with_share(total, share):
         k3, i_limit = fit.split_cubic(total, gm, share)
         return {**parameters, "k3": k3, "i_limit": i_limit}
 
-    trial = window_iip3(decks, with_share(total, 0.5), "model_trial")
-    total = fit.rescale_cubic(total, trial, target_iip3)
+    guess = fit.rescale_cubic(guess, window_iip3(decks, with_share(guess, 0.5), "model_trial"), target_iip3)
 
-    def drops(share):
+    def at_share(share):
+        # A hard limit can leave the weak region at -30 dBm. Such a share is left out of the fit.
         name = f"model_share_{round(100 * share):03d}"
-        trial = with_share(total, share)
-        reference = model_two_tone(decks, trial, f"{name}_reference", WINDOW_DBM[:1])[0]
-        return gain_drops(reference, WINDOW_DBM[0], model_tones(decks, trial, name, SINGLE_DBM), SINGLE_DBM)
+        try:
+            trial = window_iip3(decks, with_share(guess, share), f"{name}_trial")
+        except (BenchError, SpectrumError):
+            return None
+        total = fit.rescale_cubic(guess, trial, target_iip3)
+        model = with_share(total, share)
+        reference = model_two_tone(decks, model, f"{name}_reference", WINDOW_DBM[:1])[0]
+        drops = gain_drops(reference, WINDOW_DBM[0], model_tones(decks, model, name, SINGLE_DBM), SINGLE_DBM)
+        return total, drops
 
     with ThreadPoolExecutor(max_workers=TRANSIENT_JOBS + 1) as pool:
-        model_drops = list(pool.map(drops, SHARES))
-    share = fit.fit_share(SHARES, model_drops, target_drops)
+        runs = list(pool.map(at_share, SHARES))
+    usable = 0
+    while usable < len(runs) and runs[usable] is not None:
+        usable += 1
+    if usable < 2 or any(run is not None for run in runs[usable:]):
+        weak = [share for share, run in zip(SHARES, runs) if run is not None]
+        raise BenchError(f"the model stays in the weak region at -30 dBm only at shares {weak}, "
+                         f"not at the lowest two and the shares between")
+    shares, runs = SHARES[:usable], runs[:usable]
+    share = fit.fit_share(shares, [drops for _, drops in runs], target_drops).share
+    total = -math.exp(np.interp(share, shares, [math.log(-total) for total, _ in runs]))
 
-    check = window_iip3(decks, with_share(total, share.share), "model_rescale")
+    check = window_iip3(decks, with_share(total, share), "model_rescale")
     total = fit.rescale_cubic(total, check, target_iip3)
-    return {"parameters": with_share(total, share.share), "share": share, "total": total}
+    return {"parameters": with_share(total, share), "share": share, "total": total, "shares_run": usable}
 
 
 def main() -> int:
@@ -502,8 +518,9 @@ def bench(decks: Decks, kelvin: float) -> dict:
         "transistor_floor_under_im3_db": min(20 * math.log10(min(tones.lower_intermod, tones.upper_intermod) / tones.floor)
                                              for tones in window),
         "transistor_fifth_under_im3_db": min(tones.fifth_under_im3_db for tones in window),
-        "limit_share": fitted["share"].share,
-        "compression_fit_residual_db": fitted["share"].residual_db,
+        "limit_share": fitted["share"],
+        "limit_shares_run": fitted["shares_run"],
+        "compression_fit_residual_db": max(abs(model - transistor) for model, transistor in zip(model_drops, transistor_drops)),
         "detector_law_residual_db": law.residual_db,
         "model_s21_high_db": model_sparam["s21_high_db"],
         "transistor_s21_high_db": transistors["sparam"]["s21_high_db"],
