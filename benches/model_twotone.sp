@@ -53,11 +53,10 @@ set num_threads=1
 set filetype=ascii
 save rf_outp rf_outn
 
-* 20 ns to settle, then a 20 ns record of 2048 steps
-* The step is held at tmax and trtol is raised so that error control never cuts it. With the
-* step left to error control, the step followed the 50 MHz beat and modulated the gain at
-* exactly the IM3 offset. No linearize: the bench checks that the record holds its own 2049
-* points and fails if a step was cut.
+* 20 ns to settle, then a 20 ns record of 2048 steps and one spare
+* The step is held at tmax and trtol raised, so that error control never cuts it. Left to error
+* control, the step followed the 50 MHz beat and modulated the gain at the IM3 offset. The bench
+* writes its own control section with the same analysis.
 option method=trap trtol=1e6
 tran 9.765625p 40.009765625n 20n 9.765625p
 rusage time
