@@ -432,7 +432,9 @@ def bench(decks: Decks, kelvin: float) -> dict:
     # The transients go first, and the linear runs and their fits beside them
     full = full_sweep()
     levels = SWEEP_DBM if full else WINDOW_DBM
-    with ThreadPoolExecutor(max_workers=TRANSIENT_JOBS) as pool:
+    # A failed linear run cancels the transients that have not started
+    pool = ThreadPoolExecutor(max_workers=TRANSIENT_JOBS)
+    try:
         pending = {level: pool.submit(transistor_two_tone, decks, level) for level in levels}
         pending_tones = [pool.submit(transistor_tone, decks, level) for level in SINGLE_DBM]
         transistors = linear_runs(decks, kelvin)
@@ -463,6 +465,8 @@ def bench(decks: Decks, kelvin: float) -> dict:
                     raise
                 results[level] = f"{level_name(level)}: {type(error).__name__}: {error}"
         single_outputs = [future.result() for future in pending_tones]
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     if full:
         SWEEP_RECORD["transistors"] = [tone_record(level, result) for level, result in results.items()]
@@ -496,10 +500,10 @@ def bench(decks: Decks, kelvin: float) -> dict:
         SWEEP_RECORD.update(p1db_in_dbm=p1db, k3=parameters["k3"], i_limit=parameters["i_limit"],
                             transistor_iip3_dbm=transistor_lines.iip3_dbm)
         try:
-            results = model_two_tone(decks, parameters, "model_sweep", SWEEP_DBM)
+            model_results = model_two_tone(decks, parameters, "model_sweep", SWEEP_DBM)
         except Exception as error:
-            results = [f"model_sweep: {type(error).__name__}: {error}"] * len(SWEEP_DBM)
-        SWEEP_RECORD["model"] = [tone_record(level, result) for level, result in zip(SWEEP_DBM, results)]
+            model_results = [f"model_sweep: {type(error).__name__}: {error}"] * len(SWEEP_DBM)
+        SWEEP_RECORD["model"] = [tone_record(level, result) for level, result in zip(SWEEP_DBM, model_results)]
 
     log = decks.run("model_detector", decks.prepare("detector.sp", model=True, control=DETECTOR_CONTROL))
     model_step = 10 * math.log10(echoed(log, "level_high_mv") / echoed(log, "level_low_mv"))
