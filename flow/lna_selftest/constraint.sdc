@@ -2,7 +2,7 @@ current_design lna_selftest
 
 # STROBE
 # The tester's shortest strobe period.
-set strobe_period 40.0
+set strobe_period 25.0
 create_clock -name strobe -period $strobe_period [get_ports strobe]
 set_clock_uncertainty 0.2 [get_clocks strobe]
 set_clock_transition 0.5 [get_clocks strobe]
