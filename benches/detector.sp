@@ -58,10 +58,10 @@ set num_threads=1
 
 * TRANSIENT: RF OFF, HIGH GAIN, LOW GAIN
 * The run starts from the operating point, so V0 is read before the tone starts at 3 ns.
-* The levels are read on the hold node over the last 4 ns of each 20 ns phase. The pad takes
+* The levels are read on the hold node over the last 4 ns of each 25 ns phase. The pad takes
 * about 25 ns to follow into the tester's 50 pF, so det_out is read from the DC sweep below.
 alterparam tone_start = 3n
-alterparam phase = 20n
+alterparam phase = 25n
 reset
 save det_out det_ref xdut.det_hold @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] @n.xdut.xdet.xfn.nsg13_lv_nmos[ids]
 + @n.xdut.xdet.xfr.nsg13_lv_nmos[ids] @n.xdut.xdet.xbp0.nsg13_lv_pmos[ids]
@@ -69,11 +69,11 @@ save det_out det_ref xdut.det_hold @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] @n.xdut.x
 * Trapezoidal integration, as in the system bench. Gear at 8 ps steps read both levels 4 % lower,
 * most likely from its numerical damping of the Q-10 tanks, and took 47 % more steps.
 option method=trap
-tran 8p 43n 0 8p
+tran 8p 53n 0 8p
 rusage time
 meas tran hold_v0 avg v(xdut.det_hold) from=0.5n to=2.5n
-meas tran hold_vh avg v(xdut.det_hold) from=19n to=23n
-meas tran hold_vl avg v(xdut.det_hold) from=39n to=43n
+meas tran hold_vh avg v(xdut.det_hold) from=24n to=28n
+meas tran hold_vl avg v(xdut.det_hold) from=49n to=53n
 let supply = @n.xdut.xdet.xfp.nsg13_lv_nmos[ids] + @n.xdut.xdet.xfn.nsg13_lv_nmos[ids]
 + + @n.xdut.xdet.xfr.nsg13_lv_nmos[ids] + abs(@n.xdut.xdet.xbp0.nsg13_lv_pmos[ids])
 + + abs(@n.xdut.xdet.xbp1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xdet.xbp2.nsg13_lv_pmos[ids])
@@ -124,7 +124,7 @@ set gain_high = "$&gain_high"
 * An operating point from ngspice's transient fallback would take the pulse's first
 * value, so the pulse goes low as well.
 alter vgain dc=0
-alter @vgain[pulse] = [ 0 0 23n 100p 100p 1 2 ]
+alter @vgain[pulse] = [ 0 0 28n 100p 100p 1 2 ]
 ac lin 3 5.725g 5.825g
 let gain = db(v(rf_outp) - v(rf_outn))
 let s21_step = $gain_high - gain[1]

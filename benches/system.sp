@@ -9,7 +9,7 @@ itabi-lna whole macro with its self-test logic, good and no-RF tester sequences 
 
 * SEQUENCES
 * The second sequence's reset falls 5 ns after the first one's bits are read.
-.param base_no_rf = {6 * period}
+.param base_no_rf = {sequence}
 .csparam base_no_rf = {base_no_rf}
 vrst rst_src 0 pwl(0 0 10n 0 {10n + 100p} {vddd}
 + {read_bits + 5n} {vddd} {read_bits + 5n + 100p} 0
@@ -41,7 +41,7 @@ rusage time tranpoints accept rejected
 let zero_from = strobe_1 + period - 4n
 let high_from = strobe_1 + 2 * period - 4n
 let low_from = strobe_1 + 3 * period - 4n
-let compare_at = strobe_1 + 3.5 * period - 1n
+let compare_at = strobe_1 + 3 * period + compare / 2 - 1n
 let read_no_rf = base_no_rf + read_bits
 let compare_no_rf = base_no_rf + compare_at
 

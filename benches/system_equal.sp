@@ -33,7 +33,7 @@ rusage time tranpoints accept rejected
 let zero_from = strobe_1 + period - 4n
 let high_from = strobe_1 + 2 * period - 4n
 let low_from = strobe_1 + 3 * period - 4n
-let compare_at = strobe_1 + 3.5 * period - 1n
+let compare_at = strobe_1 + 3 * period + compare / 2 - 1n
 let zero_to = zero_from + 3n
 let high_to = high_from + 3n
 let low_to = low_from + 3n

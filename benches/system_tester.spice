@@ -1,18 +1,26 @@
 * TESTER SEQUENCE
-* A sequence takes six strobe periods from its base time and opens with a reset pulse. Strobe 1
-* rises at base + 20 ns, and test_pass is read half a period after strobe 5. The tone comes on
-* 2 ns after strobe 2, so V0 is held with the RF off, and goes off 2 ns after strobe 4, once VL
-* is held. Each bench sets its own reset pulses and the tone's envelope.
+* A sequence opens with a reset pulse, and strobe 1 rises 20 ns after its base time. Strobes 1 to
+* 4 come every 25 ns. The tone comes on 2 ns after strobe 2, so V0 is held with the RF off, and
+* goes off 2 ns after strobe 4, once VL is held. test_pass is read half a period after strobe 5.
+* Strobe 5 follows strobe 4 after 40 ns, because the comparator takes up to 12.8 ns to decide at
+* the slow corners, and with 25 ns there too cmp_q rose 0.7 ns after strobe 5 at ss_cold.
 .param period = 25n
+.param compare = 40n
 .param strobe_1 = 20n
+.param strobe_4 = {strobe_1 + 3 * period}
+.param strobe_5 = {strobe_4 + compare}
+.param sequence = {strobe_5 + period}
 .param rf_on = {strobe_1 + period + 2n}
 .param rf_boost = {strobe_1 + 2 * period + 2n}
-.param rf_off = {strobe_1 + 3 * period + 2n}
-.param read_bits = {strobe_1 + 4.5 * period}
+.param rf_off = {strobe_4 + 2n}
+.param read_bits = {strobe_5 + period / 2}
+.param edge = 100p
 .param gate_edge = 1n
 .csparam period = {period}
+.csparam compare = {compare}
 .csparam strobe_1 = {strobe_1}
 .csparam read_bits = {read_bits}
+.csparam sequence = {sequence}
 
 * TONE
 * -25 dBm available from the 100-ohm differential source is 50.3 mV of differential EMF, or
@@ -28,7 +36,16 @@ riref vdd iref 1meg
 
 * TESTER PINS
 * Every digital pin comes from a 50-ohm driver with 100 ps edges.
-vstrobe strobe_src 0 pulse(0 {vddd} {strobe_1} 100p 100p {period / 2 - 100p} {period})
+* The strobe pattern repeats every sequence.
+vstrobe strobe_src 0 pwl(0 0
++ {strobe_1} 0 {strobe_1 + edge} {vddd} {strobe_1 + period / 2} {vddd} {strobe_1 + period / 2 + edge} 0
++ {strobe_1 + period} 0 {strobe_1 + period + edge} {vddd}
++ {strobe_1 + 1.5 * period} {vddd} {strobe_1 + 1.5 * period + edge} 0
++ {strobe_1 + 2 * period} 0 {strobe_1 + 2 * period + edge} {vddd}
++ {strobe_1 + 2.5 * period} {vddd} {strobe_1 + 2.5 * period + edge} 0
++ {strobe_4} 0 {strobe_4 + edge} {vddd} {strobe_4 + compare / 2} {vddd} {strobe_4 + compare / 2 + edge} 0
++ {strobe_5} 0 {strobe_5 + edge} {vddd} {strobe_5 + period / 2} {vddd} {strobe_5 + period / 2 + edge} 0
++ {sequence} 0) r=0
 rstrobe strobe_src strobe 50
 rrst rst_src rst_n 50
 vten ten_src 0 {vddd}

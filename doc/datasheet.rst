@@ -147,8 +147,8 @@ Operating conditions
      - 50 pF and 1 Mohm
      - the largest load the pad drivers are specified for
    * - Strobe period during the self-test
-     - at most 1 us
-     - 40 ns in every bench
+     - 25 ns to 1 us, and at least 40 ns from strobe 4 to strobe 5
+     - 25 ns is the shortest period that was run
 
 The figures below are held at four corners, and a few rows run at their own corner or crossing.
 
@@ -525,8 +525,9 @@ reads 'not in this run'.
 
 Figures in mV are hold_droop (differential droop over 1 us) and comparator_skew_mismatch
 (threshold towards fail). The function rows are 1 when the self-test of a whole-macro transient
-latches pass for a good part and fail for the two bad sequences of the system bench (no RF, and the
-tone raised by the nominal step in the low-gain phase).
+latches pass for a good part and fail for a sequence with no RF. The function_equal_level row is 1
+when a sequence with the tone raised by 9.3 dB in the low-gain phase latches fail, on the
+system_equal bench.
 
 Gain states
 -----------
@@ -638,7 +639,9 @@ Transfer
 The detector's followers run near weak inversion, so the level of det_out above its no-signal
 value grows close to the square of the output amplitude. Every level is read against det_out's own
 zero (V0), taken with the RF off, because the det_ref replica's offset is as large as the low-gain
-level. The detector bench reads the levels at -25 dBm in both states on the whole macro.
+level. The detector bench reads the levels at -25 dBm in both states on the whole macro. It takes
+them on the hold node after 25 ns in each state, and finds the det_out level for each from a DC
+sweep of the hold node, which is where the pad settles with the tester's 50 pF on it.
 
 .. begin generated: detector
 
@@ -736,8 +739,11 @@ each rising strobe edge. The tester's tone is -25 dBm at 5.775 GHz.
      - reads test_pass and test_done
 
 The comparator is clocked on the falling strobe edge after strobe 4, and test_pass is latched on
-strobe 5 while the comparator still holds its decision. The system bench drives the sequence as
-below, and these are the only timings that have been simulated.
+strobe 5 while the comparator still holds its decision. The system benches drive the sequence as
+below. A 40 ns period throughout was also run at tt and at ff, 85 C and 1.08 V, and the hold
+bench runs the holds at 1 us. No other timing has been simulated on transistors. The comparator
+takes up to 12.8 ns from cmp_clk to its decision at the slow corners, so strobe 5 must not follow
+strobe 4 by 25 ns: at ss_cold cmp_q then rose 0.7 ns after strobe 5 had latched test_pass.
 
 .. list-table::
    :header-rows: 1
@@ -745,18 +751,21 @@ below, and these are the only timings that have been simulated.
 
    * - Tester timing
      - Value
-   * - Strobe period
+   * - Strobe period, strobes 1 to 4
+     - 25 ns, at most 1 us
+   * - Strobe 4 to strobe 5
      - 40 ns, at most 1 us
    * - Strobe duty cycle and edges
      - 50 %, 100 ps from a 50-ohm driver
    * - rst_n low pulse before strobe 1
-     - 10 ns and 45 ns, each ending 10 ns before strobe 1
+     - 10 ns, or 17.5 ns from 5 ns after the previous sequence's read, each ending 10 ns
+       before strobe 1
    * - Tone on, after strobe 2
      - 2 ns
    * - Tone off, after strobe 4
      - 2 ns
    * - test_pass and test_done read, after strobe 5
-     - 20 ns
+     - half a period (12.5 ns)
 
 The strobe period must be at most 1 us, because the held levels droop during the sequence (the
 hold_droop row). Slow DC readings of det_out must therefore be taken outside the sequence, with

@@ -123,9 +123,10 @@ Second review
        such parts latch pass. No row asks for a fail.
      - Lowers test coverage
      - The comparator is skewed towards fail, and selftest_pass is 1 only if the good sequence
-       passes and the no-RF and equal-level sequences both latch fail.
-     - system bench at every corner and over mismatch, whose no-RF and equal-level sequences
-       must latch fail
+       passes and the no-RF sequence latches fail. equal_level_fail is 1 only if the equal-level
+       sequence latches fail.
+     - system bench at every corner and over mismatch, whose no-RF sequence must latch fail, and
+       own row function_equal_level (system_equal bench at every corner)
    * - C5
      - At ss_hot the comparator's offset is as large as the decision voltage, and the mismatch
        samples run only at tt.

@@ -171,14 +171,19 @@ with eight runs in parallel and the core, bias and switch extracted.
 | headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 16 s |
 | bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 198 s |
 | power | 400 ns idle transient, high gain, test_en low | supply_mw | 19 s |
-| detector | 100 ns transient (RF off, then high and low gain at -25 dBm for 45 ns each), then .ac in both states | step_error_db, high_level_mv, hold_step_error_db | 422 s |
-| system | 690 ns transient of the whole macro with lna_selftest in d_cosim, three tester sequences | selftest_pass, decision_good_mv | 1194 s |
+| detector | 53 ns transient (RF off, then high and low gain at -25 dBm for 25 ns each) read on the hold node, a DC sweep of the hold node for det_out, then .ac in both states | step_error_db, high_level_mv, hold_step_error_db, pad_step_error_db | 196 s |
+| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe | selftest_pass, decision_good_mv | SYSTEM_TT |
+| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe | equal_level_fail, margin_equal_mv | EQUAL_TT |
 | logic_smoke | lna_logic alone, two sequences | logic_errors | 23 s |
 | comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 16 s |
 | hold | the holds over a 1 us strobe period | droop_mv | 3 s |
 | model | command `benches/model_bench.py`: the fit's transistor runs (S-parameters, .noise, detector, a 20 ns two-tone transient at -30 dBm per tone), then the model's runs | s21_error_db, iip3_dbm, p1db_in_dbm and the record figures | 423 s |
 | logic | command `benches/logic_bench.py`: the sequencer's self-checking bench (Verilator) and reset test (Icarus), run once | failures, unknown_outputs | 17 s |
 | flow | command `flow/run.sh`: the stock OpenROAD flow of the sequencer, run once | violations, setup_slack_ns, hold_slack_ns, density_errors | 72 s |
+
+The system, system_equal and detector times are not from that run. They are the wall times of single
+`signoff sim` runs at tt of the present decks, beside three to six other ngspice runs, and
+`doc/design_notes.rst` lists them beside the previous decks' runs.
 
 The whole `.ci/run` named under Results took 4995 s (83 minutes) on 8 cores, which misses its aim of
 near 30 minutes by a factor of 2.8. Of that, the spec check of `signoff/lna.toml` took 4567 s and its
@@ -197,14 +202,18 @@ We checked that the kit's rppd makes thermal noise in .noise: `tests/test_kit_no
 `tests/cases/rppd_noise.sp` and finds the noise of a 20 kohm rppd within 2 % of sqrt(4kTR) at 27 C, so
 the bias and gate resistors' noise is in every NF figure without an added source.
 
-The system bench runs three sequences in one transient. A good sequence must latch pass, and a
-sequence with no RF (V0 = VH = VL) and one where the tester raises its tone by the nominal gain step
-in the low-gain phase (VL about VH, as a dead gain switch gives) must both latch fail. selftest_pass
-is 1 only when all three do so.
+The system bench runs two sequences in one transient. A good sequence must latch pass, and a
+sequence with no RF (V0 = VH = VL) must latch fail. selftest_pass is 1 only when both do so, and
+every corner, mismatch sample and supply split runs both. The system_equal bench runs a third
+sequence at the four corners, in which the tester raises its tone by 9.3 dB in the low-gain phase
+(VL about VH, as a dead gain switch gives). equal_level_fail is 1 when it latches fail. Both decks
+include `benches/system_tester.spice`, which holds the tester, its loads and the macro.
 
 ## Self-test
 
-The tester pulses strobe every 40 ns and gates its -25 dBm tone at 5.775 GHz. The sequencer
+The tester pulses strobe every 25 ns in the benches, with 40 ns from strobe 4 to strobe 5 for the
+comparator's decision, and gates its -25 dBm tone at 5.775 GHz. 25 ns is the shortest strobe period
+that was run on transistors, and the longest allowed is 1 us. The sequencer
 (`rtl/lna_selftest.sv`) steps on each rising strobe edge while test_en is high:
 
 | Strobe | Phase | Gain | Holds | Tester |
@@ -260,7 +269,7 @@ Z after each strobe edge.
 
 `flow/run.sh` runs the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the sequencer into
 `build/flow/`, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 5 % derate
-early and late, strobe as the clock at 40 ns, and rst_n, test_en, gain_high and cmp_q as asynchronous
+early and late, strobe as the clock at 25 ns, and rst_n, test_en, gain_high and cmp_q as asynchronous
 inputs (`flow/lna_selftest/constraint.sdc`). The die is 130 um square with a 90 um core, because the
 stock power grid needs a core wider than about 80 um for its TopMetal straps. The flow bench prints
 the routing DRC markers, the KLayout DRC errors and the antenna violations left by the flow as
