@@ -38,6 +38,7 @@ BENCHES = {
     "hold": ["droop_mv"],
     "logic_smoke": ["logic_errors"],
     "system": ["selftest_pass", "margin_good_mv"],
+    "system_equal": ["equal_level_fail", "margin_equal_mv"],
 }
 
 

@@ -172,8 +172,8 @@ with eight runs in parallel and the core, bias and switch extracted.
 | bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 198 s |
 | power | 400 ns idle transient, high gain, test_en low | supply_mw | 19 s |
 | detector | 53 ns transient (RF off, then high and low gain at -25 dBm for 25 ns each) read on the hold node, a DC sweep of the hold node for det_out, then .ac in both states | step_error_db, high_level_mv, hold_step_error_db, pad_step_error_db | 196 s |
-| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe | selftest_pass, decision_good_mv | SYSTEM_TT |
-| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe | equal_level_fail, margin_equal_mv | EQUAL_TT |
+| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe | selftest_pass, decision_good_mv | 184 s |
+| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe | equal_level_fail, margin_equal_mv | 313 s |
 | logic_smoke | lna_logic alone, two sequences | logic_errors | 23 s |
 | comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 16 s |
 | hold | the holds over a 1 us strobe period | droop_mv | 3 s |
