@@ -36,7 +36,7 @@ tran 10p $&t_stop 0 500p
 rusage time tranpoints accept rejected
 
 * READ TIMES
-* Levels are averaged over the last 3 ns before the strobe that holds them, and the comparator
+* Levels are averaged over 3 ns ending 1 ns before the strobe that holds them, and the comparator
 * inputs are read 1 ns before cmp_clk rises, where the share has settled.
 let zero_from = strobe_1 + period - 4n
 let high_from = strobe_1 + 2 * period - 4n

@@ -2,8 +2,8 @@
 * A sequence opens with a reset pulse, and strobe 1 rises 20 ns after its base time. Strobes 1 to
 * 4 come every 25 ns. The tone comes on 2 ns after strobe 2, so V0 is held with the RF off, and
 * goes off 2 ns after strobe 4, once VL is held. test_pass is read half a period after strobe 5.
-* Strobe 5 follows strobe 4 after 40 ns, because the comparator takes up to 12.8 ns to decide at
-* the slow corners, and with 25 ns there too cmp_q rose 0.7 ns after strobe 5 at ss_cold.
+* Strobe 5 comes 40 ns after strobe 4. The comparator takes up to 12.8 ns to decide at the slow
+* corners, and with 25 ns there cmp_q rose 0.7 ns after strobe 5 at ss_cold.
 .param period = 25n
 .param compare = 40n
 .param strobe_1 = 20n
