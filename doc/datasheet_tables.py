@@ -24,7 +24,7 @@ FIXED_VIEWS = {"logic": "RTL with a behavioural model", "flow": "the flow's Libe
 MODEL_FIGURES = ("s21_error_db", "iip3_dbm", "p1db_in_dbm", "model_s21_high_db", "transistor_s21_high_db",
                  "model_gain_step_db", "transistor_gain_step_db", "model_nf_high_db", "transistor_nf_high_db",
                  "model_nf_low_db", "transistor_nf_low_db", "model_detector_step_db",
-                 "transistor_detector_step_db", "transistor_iip3_single_dbm", "model_iip3_single_dbm")
+                 "transistor_detector_step_db", "transistor_iip3_dbm", "iip3_error_db")
 MODEL_PARAMETERS = {  # name: (unit, scale)
     "r_in": ("ohm", 1), "l_in": ("nH", 1e9), "c_in": ("fF", 1e15),
     "g_tank": ("mS", 1e3), "c_tank": ("pF", 1e12), "l_tank": ("nH", 1e9),
@@ -368,8 +368,8 @@ def linearity_table(model_run) -> list[str]:
     figures = {corner: model_figures(model_run, corner) for corner in model_corners(model_run)}
     return corner_table("High-gain state", (
         ("Model IIP3, five-level intercept (dBm)", "iip3_dbm", 2),
-        ("Model IIP3, single level at -30 dBm (dBm)", "model_iip3_single_dbm", 2),
-        ("Transistors' IIP3, single level at -30 dBm (dBm)", "transistor_iip3_single_dbm", 2),
+        ("Transistors' IIP3, intercept at -35 and -30 dBm (dBm)", "transistor_iip3_dbm", 2),
+        ("Model less transistors (dB)", "iip3_error_db", 2),
         ("Model input P1dB (dBm)", "p1db_in_dbm", 2),
     ), figures, model_origin(model_run, figures))
 

@@ -100,7 +100,7 @@ def plot_noise(run: Path, output: Path) -> None:
 def plot_two_tone(model_run: Path, corner: str, output: Path) -> None:
     folder = bench_folder(model_run, "model", corner)
     sweep = model_curves(folder)["two_tone"]
-    single = model_figures(model_run, corner)["transistor_iip3_single_dbm"]
+    transistors = model_figures(model_run, corner)["transistor_iip3_dbm"]
     levels = np.array(sweep["input_dbm"])
     iip3, gain = sweep["iip3_dbm"], sweep["gain_db"]
 
@@ -113,8 +113,8 @@ def plot_two_tone(model_run: Path, corner: str, output: Path) -> None:
     axes.plot(span, 3 * (span - iip3) + iip3 + gain, ":", color="tab:red")
     axes.plot([iip3], [iip3 + gain], "x", color="black", markersize=9)
     axes.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, iip3 + gain), textcoords="offset points", xytext=(-90, 8))
-    axes.axvline(single, color="tab:blue", linewidth=1,
-                 label=f"transistors' IIP3 from one level at -30 dBm: {single:.1f} dBm")
+    axes.axvline(transistors, color="tab:blue", linewidth=1,
+                 label=f"transistors' IIP3 at -35 and -30 dBm: {transistors:.1f} dBm")
     axes.set_xlabel("input power per tone (dBm)")
     axes.set_ylabel("output power per tone, 100 ohm (dBm)")
     axes.grid(alpha=0.3)

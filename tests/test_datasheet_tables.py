@@ -186,7 +186,8 @@ def test_model_files():
     folder = RUN / "spec" / "model" / "tt"
     figures = tables.model_figures(RUN, "tt")
     assert figures["iip3_dbm"] == pytest.approx(-10.6032)
-    assert figures["transistor_iip3_single_dbm"] == pytest.approx(-10.4682)
+    assert figures["transistor_iip3_dbm"] == pytest.approx(-10.7345)
+    assert figures["iip3_error_db"] == pytest.approx(0.1313)
     parameters = tables.model_parameters(folder)
     assert parameters["gm_high"] == pytest.approx(0.0441575)
     assert parameters["gm_low"] == pytest.approx(0.0201544)
@@ -218,7 +219,8 @@ def test_model_parameters_missing_fail(tmp_path):
 def test_corner_table_marks_absent_corners():
     rows = rows_of(tables.linearity_table(RUN))
     assert rows["Model IIP3, five-level intercept (dBm)"][1:] == ["-10.60"] + ["not in this run"] * 3
-    assert rows["Transistors' IIP3, single level at -30 dBm (dBm)"][1] == "-10.47"
+    assert rows["Transistors' IIP3, intercept at -35 and -30 dBm (dBm)"][1] == "-10.73"
+    assert rows["Model less transistors (dB)"][1] == "0.13"
 
 
 # SPLICING
