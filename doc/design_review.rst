@@ -335,8 +335,10 @@ figures of the failing cases come from those runs, at -30 dBm per tone unless a 
        holds exactly its N + 1 points. At least 20 ns of settling past the 21 kohm gate feeds
        before the record. One run with the step halved and one at reltol 1e-5 must each move the
        IM3 by less than 0.5 dB.
-     - iip3 at every corner, from two levels of the transistors' slope-3 window; the halving and
-       reltol runs, made once and recorded in doc/linearity.rst
+     - iip3 at every corner, from two levels of the transistors' slope-3 window at a fixed
+       9.77 ps step after 20 ns of settling; the checks made once at tt on the extracted cells and
+       recorded in doc/design_notes.rst (halving the step moved the IM3 by 0.39 and 0.42 dB at -35
+       and -30 dBm, reltol 1e-5 by under 0.01 dB, 40 ns of settling by 0.03 dB)
    * - K2
      - The bin check compares the free neighbouring bins with the tone at 30 dB, while the IM3
        lies 39 to 52 dB under the tone, so a record whose floor sits 11 dB under the IM3 passes.
@@ -363,8 +365,8 @@ figures of the failing cases come from those runs, at -30 dBm per tone unless a 
      - p1db set by a typed value
      - i_limit is fitted to a compression run of the transistors (the gain at two or three single-tone
        levels up to about -15 dBm). The detector law is fitted over three or more levels and
-       its residual printed. square_tau and r_det come from a run or carry the reason why they
-       cannot matter.
+       its residual printed. square_tau and r_det stay fixed, with the reason why they cannot
+       move a figure written beside them in the model bench.
      - p1db at every corner; the model bench's compression fit and detector residual, printed at
        every corner
    * - K5
