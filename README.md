@@ -31,93 +31,101 @@ rf_inp -C_in- Lg - M1 (W1) <- Rb1 <-------------------------- VG1
 ## Results
 
 The table below is typed out by `doc/results_table.py` from `build/signoff/lna` of one whole
-`.ci/run` on a clean clone of commit 483e42e, with an empty HOME on 8 cores (4995 s in all). The core,
+`.ci/run` on a clean clone of commit 659a3ed, with an empty HOME on 8 cores (2343 s in all). The core,
 bias and switch are drawn, and every bench that holds them simulates their extracted netlists
 (capacitance only), with the lumped `ind_q10` inductors around them. The detector, holds, comparator
 and logic buffers are not drawn and stay schematic in every bench, and the comparator, hold and
-logic_drivers rows run on schematic cells alone. The model_s21, iip3 and p1db figures come from the
-Verilog-A model, fitted at each corner to the extracted transistors of that corner by the model
-bench; the logic and flow rows come from the sequencer's RTL and its OpenROAD flow. A row marked met
-holds at every corner it names; the figure shown is the one at tt, or at the row's own corner, or the
-worst mismatch sample. The hold_droop and comparator_skew_mismatch figures are in mV. The script
-labels each row with its view: extracted cells, schematic, model fitted to the extracted cells, RTL
-with a behavioural model, or the flow's Liberty corners.
+logic_drivers rows run on schematic cells alone. The View column says which of these a figure comes
+from: the extracted cells, the schematic, the Verilog-A model fitted at each corner to the extracted
+transistors of that corner, the sequencer's RTL around a behavioural model, or the OpenROAD flow's
+Liberty corners. A row marked met holds at every corner it names; the figure shown is the one at tt,
+or at the row's own corner, or the worst mismatch sample. The hold_droop and comparator_skew_mismatch
+figures are in mV.
 
-| Row | Limit | Figure | Status | Run |
-|---|---|---|---|---|
-| s21_high | >= 10 dB | 16.72 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| nf | <= 5 dB | 3.24 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| nf_typical | <= 3.5 dB | 3.24 | stretch, met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
-| s11 | <= -7 dB | -15.02 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| gain_step | >= 6 dB | 7.089 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| stability | >= 1 | 1.016 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| bias_stability | >= 45 deg | 81.96 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| detector_step | <= 1.5 dB | 0.3618 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| detector_step_mismatch | <= 1.5 dB | 0.3806 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 8 mismatch samples |
-| headroom | >= 150 mV | 177.5 | met | extracted lna_core, lna_bias, lna_switch, ss_cold; judged at ss_cold |
-| power | <= 10 mW | 8.913 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
-| function_typical | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at tt |
-| function | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| function_mismatch | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 4 mismatch samples |
-| model_s21 | <= 1 dB | 0.0161 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| iip3 | >= -14 dBm | -10.6 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| p1db | >= -22 dBm | -19.54 | stretch, met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| logic_bench | <= 0 | 0 | met | bench logic, run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
-| logic_reset | <= 0 | 0 | met | bench logic, run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
-| flow_violations | <= 0 | 0 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one run |
-| flow_setup_slack | >= 0 ns | 11.09 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one run |
-| flow_hold_slack | >= 0 ns | 0.2547 | met | bench flow, run once: the flow runs its own slow and fast Liberty corners in one run |
-| core_current | <= 10 % | 2.729 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| core_current_mismatch | <= 10 % | 5.609 | met | extracted lna_core, lna_bias, lna_switch, tt sample 1; judged at tt, 8 mismatch samples |
-| logic_drivers | <= 0 | 0 | met | schematic, tt; judged at tt |
-| function_mismatch_ss_hot | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, ss_hot sample 1; judged at ss_hot, 4 mismatch samples |
-| comparator_dead_path | <= 0 | 0 | met | schematic, tt; judged at every corner |
-| comparator_small_step | >= 1 | 1 | met | schematic, tt; judged at every corner |
-| comparator_skew_mismatch | >= 0 | 1.206 | met | schematic, tt sample 8; judged at tt, 8 mismatch samples |
-| hold_droop | <= 0.5 | 0.19 | met | schematic, ff_cold temp=85; judged at ff_cold |
-| function_vddd_high | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt vdd=1.08 vddd=1.32; judged at tt |
-| function_vdd_high | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, tt vdd=1.32 vddd=1.08; judged at tt |
-| s22_high | <= -10 dB | -17.67 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| s22_low | <= -7 dB | -10.64 | met | extracted lna_core, lna_bias, lna_switch, tt; judged at every corner |
-| headroom_mismatch | >= 150 mV | 161.1 | met | extracted lna_core, lna_bias, lna_switch, ss_cold sample 1; judged at ss_cold, 8 mismatch samples |
-| nf_fast_hot | <= 5 dB | 3.915 | met | extracted lna_core, lna_bias, lna_switch, ff_cold temp=85 vdd=1.08; judged at ff_cold |
-| function_mismatch_ff_hot | >= 1 | 1 | met | extracted lna_core, lna_bias, lna_switch, ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
+| Row | Limit | Figure | Status | View | Run |
+|---|---|---|---|---|---|
+| s21_high | >= 10 dB | 16.72 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| nf | <= 5 dB | 3.24 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| nf_typical | <= 3.5 dB | 3.24 | stretch, met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
+| s11 | <= -7 dB | -15.02 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| gain_step | >= 6 dB | 7.089 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| stability | >= 1 | 1.016 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| bias_stability | >= 45 deg | 81.96 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| detector_step | <= 1.5 dB | 0.3758 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| detector_step_mismatch | <= 1.5 dB | 0.3978 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 1; judged at tt, 8 mismatch samples |
+| headroom | >= 150 mV | 177.5 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_cold; judged at ss_cold |
+| power | <= 10 mW | 8.913 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
+| function_typical | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
+| function | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| function_mismatch | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 1; judged at tt, 4 mismatch samples |
+| model_s21 | <= 1 dB | 0.0161 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| iip3 | >= -14 dBm | -6.859 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| p1db | >= -22 dBm | -17.25 | stretch, met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| logic_bench | <= 0 | 0 | met | RTL with a behavioural model | run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
+| logic_reset | <= 0 | 0 | met | RTL with a behavioural model | run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
+| flow_violations | <= 0 | 0 | met | the flow's Liberty corners | run once: the flow runs its own slow and fast Liberty corners in one run |
+| flow_setup_slack | >= 0 ns | 6.592 | met | the flow's Liberty corners | run once: the flow runs its own slow and fast Liberty corners in one run |
+| flow_hold_slack | >= 0 ns | 0.2547 | met | the flow's Liberty corners | run once: the flow runs its own slow and fast Liberty corners in one run |
+| core_current | <= 10 % | 2.729 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| core_current_mismatch | <= 10 % | 5.609 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 1; judged at tt, 8 mismatch samples |
+| logic_drivers | <= 0 | 0 | met | schematic | tt; judged at tt |
+| function_mismatch_ss_hot | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_hot sample 1; judged at ss_hot, 4 mismatch samples |
+| comparator_dead_path | <= 0 | 0 | met | schematic | tt; judged at every corner |
+| comparator_small_step | >= 1 | 1 | met | schematic | tt; judged at every corner |
+| comparator_skew_mismatch | >= 0 | 1.206 | met | schematic | tt sample 8; judged at tt, 8 mismatch samples |
+| hold_droop | <= 0.5 | 0.19 | met | schematic | ff_cold temp=85; judged at ff_cold |
+| function_equal_level | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| function_vddd_high | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt vdd=1.08 vddd=1.32; judged at tt |
+| function_vdd_high | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt vdd=1.32 vddd=1.08; judged at tt |
+| s22_high | <= -10 dB | -17.67 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| s22_low | <= -7 dB | -10.64 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| headroom_mismatch | >= 150 mV | 161.1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_cold sample 1; judged at ss_cold, 8 mismatch samples |
+| nf_fast_hot | <= 5 dB | 3.915 | met | extracted cells (lna_core, lna_bias, lna_switch) | ff_cold temp=85 vdd=1.08; judged at ff_cold |
+| function_mismatch_ff_hot | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
+| model_gain_step | >= 6 dB | 7.108 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| model_s21_band | <= 1 dB | 0.2201 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
 
 The worst corners of the same run: S21 16.4 dB at ff_cold, NF 3.86 dB at ss_hot (low gain), S11
 -12.2 dB at ss_hot, gain step 6.97 dB at ss_hot, mu 1.016 at ss_cold, S22 -12.7 dB (high gain, ss_cold)
-and -9.9 dB (low gain, ff_cold), phase margin 76 deg at ff_cold, detector step error 0.36 dB at tt, core
-current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3.80 dB at 1.32 V. The
-model's S21 error is 0.047 dB at its worst (ss_hot), its IIP3 -11.20 dBm at ff_cold and its P1dB
--20.09 dBm at ff_cold. On the extracted cells the core has about 2 dB more gain and 0.65 dB less NF
-at tt than on its schematic (14.9 dB and 3.90 dB in the last whole run on the schematic), and the stretch rows nf_typical (3.24 dB) and p1db
-are met. That S21 error is small by construction, because the fit sets each state's
-transconductance from S21 at 5.775 GHz, the frequency that model_s21 compares. The model's IIP3 and
-P1dB in this run follow a third-order term fitted to the transistors' single-level IIP3, which a floor
-near -50 dBc in their two-tone pinned (`doc/design_review.rst`, K1 and K3).
+and -9.9 dB (low gain, ff_cold), phase margin 76 deg at ff_cold, detector step error 0.38 dB at ff_cold,
+core current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3.80 dB at 1.32 V.
+The good sequence's held difference, (VH + V0)/2 - VL on the hold node, is 3.94 mV at its least
+(ff, 85 C, 1.08 V, sample 4), against the comparator's skew of 1.21 to 1.94 mV over its 8 samples, and the equal-level sequence latched
+fail by 12.3 to 15.9 mV. On the extracted cells the core has about 2 dB more gain and 0.65 dB less
+NF at tt than on its schematic (14.9 dB and 3.90 dB in the last whole run on the schematic), and the
+stretch rows nf_typical (3.24 dB) and p1db are met.
 
-`signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 35 of 35 items
-(4567 s) and the faults check at 3 of 3 (255 s): the planted faults open_ls, weak_gain_switch and
-early_pass_latch failed s21_high (4.3 dB at its worst corner), gain_step (1.94 dB) and logic_bench
-(189 failures) on their patched copies. The three cells'
-own configurations ended SIGNOFF PASS, and the layout fault short_source_strap failed LVS in
-`signoff/lna_core.toml`. In that run no fault moved a figure of the model, and `signoff/pending` held
-model_fault. The specification asks for two circuit faults, one of which moves a figure of the model,
-and open_ls and weak_gain_switch are those two. weak_gain_switch now has a second entry on the
-model's own row model_gain_step, and model_fault is off `signoff/pending`. `doc/design_notes.rst`
-keeps the seventeen slips tried earlier as a record of the old two-tone.
+The model, fitted at each corner, reads an IIP3 of -6.86 dBm at tt and -7.80 dBm at its worst
+(ss_cold). The transistors' own intercept over -35 and -30 dBm per tone, the fit's target, is
+-6.99 dBm at tt and -7.84 dBm at ss_cold. The model's intercept lies 0.05 to 0.15 dB above the transistors' at the four corners,
+and the transistors' IM3 slope over that window is 2.99 to 3.03. Its P1dB is -17.03 to -17.34 dBm.
+Its S21 over the band differs from the transistors' by 0.38 dB at most over both states (ss_cold), and
+its gain step is 6.99 dB at its least (ss_hot). The S21 error at 5.775 GHz (0.047 dB at its worst) is
+small by construction, because the fit sets each state's transconductance from S21 there.
+
+`signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 38 of 38 items
+(1993 s) and the faults check at 4 of 4 (245 s). The planted faults failed their rows on patched
+copies: open_ls failed s21_high (4.31 dB at its worst corner), weak_gain_switch failed gain_step
+(1.94 dB) and, through the fit, the model's model_gain_step (1.95 dB), and early_pass_latch failed
+logic_bench (189 failures). The specification asks for two circuit faults, one of which moves a
+figure of the model, and open_ls and weak_gain_switch are those two. The three cells' own
+configurations ended SIGNOFF PASS, and the layout fault short_source_strap failed LVS in
+`signoff/lna_core.toml`. `signoff/pending` is empty. `doc/design_notes.rst` keeps the seventeen
+slips tried earlier for a model fault as a record of the old two-tone.
 
 The crossings of the specified ranges beyond the four corners are in `doc/crossings.rst`, from
 `make crossings`, with one section for the schematic and one for the extracted cells. On the
 extracted cells every binding row was met at all eight crossings (80 runs). The power row, held at tt
 alone, read 10.03 and 10.16 mW with fast devices at 1.32 V there. Those runs were made before the
-system bench moved to xtrtol 14 and the detector bench to the trapezoidal rule, and before the model
-bench existed; `make crossings` has not been run again since.
+system bench moved to xtrtol 14 and the detector bench to the trapezoidal rule, before the model
+bench existed, and before the system and detector benches took their present shorter sequences;
+`make crossings` has not been run again since.
 
-Every ngspice deck run of the spec check in the run above (80 runs) reached a true DC operating
-point: 79 of their logs show dynamic gmin stepping completed, and none shows a transient operating
-point. The bias
+Every ngspice deck run of the spec check in the run above (84 runs) reached a true DC operating
+point: 83 of their logs show dynamic gmin stepping completed, the log of logic_smoke shows its
+operating point reached without stepping, and none shows a transient operating point. The bias
 has a start-up branch, the comparator's output latch is cleared while its clock is low, and the
-sequencer's idle outputs leave the holds tracking (doc/design_notes.rst). Every bench now uses
+sequencer's idle outputs leave the holds tracking (doc/design_notes.rst). Every bench uses
 ngspice's default sparse solver: with the core extracted, KLU found no operating point at ss with bcs
 passives at -20 C (doc/design_notes.rst). The earlier crossings on the extracted cells used KLU for
 five of the eight system runs.
@@ -160,7 +168,7 @@ PCells.
 | `make model` | compiles `model/itabi_lna.va` with OpenVAF into `build/itabi_lna.osdi` (part of `make all`) |
 | `make logic` | the sequencer's self-checking bench (Verilator) and its reset test (Icarus) |
 | `make flow` | the stock OpenROAD flow of `lna_selftest` on ihp-sg13g2 into `build/flow/` |
-| `make linearity` | outside CI: the model bench at each corner with the transistors' two-tone transient at five levels per tone (-40 to -20 dBm), written to `doc/linearity.rst`; exits non-zero on any failed run or missing intercept |
+| `make linearity` | outside CI: the model bench at each corner with the transistors' two-tone transient at five levels per tone (-45 to -25 dBm), written to `doc/linearity.rst`; exits non-zero on any failed run or missing intercept |
 | `make plots RUN=build/signoff/lna` | outside CI: the datasheet's plots and tables from one signoff run (needs matplotlib) |
 
 ## Benches
@@ -174,37 +182,50 @@ with eight runs in parallel and the core, bias and switch extracted.
 
 | Bench | Analysis | Figures | Time at tt |
 |---|---|---|---|
-| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 18 s |
-| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 11 s |
-| headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 16 s |
-| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then the start-up again with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 198 s |
-| power | 400 ns idle transient, high gain, test_en low | supply_mw | 19 s |
-| detector | 53 ns transient (RF off, then high and low gain at -25 dBm for 25 ns each) read on the hold node, a DC sweep of the hold node for det_out, then .ac in both states | step_error_db, high_level_mv, hold_step_error_db, pad_step_error_db | 196 s |
-| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe | selftest_pass, decision_good_mv | 184 s |
-| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe | equal_level_fail, margin_equal_mv | 313 s |
-| logic_smoke | lna_logic alone, two sequences | logic_errors | 23 s |
-| comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 16 s |
+| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 17 s |
+| noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 9 s |
+| headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 15 s |
+| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then operating points with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 74 s |
+| power | 400 ns idle transient, high gain, test_en low | supply_mw | 23 s |
+| detector | 53 ns transient (RF off, then high and low gain at -25 dBm for 25 ns each) read on the hold node, a DC sweep of the hold node for det_out, then .ac in both states | step_error_db, high_level_mv, hold_step_error_db, pad_step_error_db | 262 s |
+| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe | selftest_pass, decision_good_mv | 244 s |
+| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe | equal_level_fail, margin_equal_mv | 483 s |
+| logic_smoke | lna_logic alone, two sequences | logic_errors | 20 s |
+| comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 13 s |
 | hold | the holds over a 1 us strobe period | droop_mv | 3 s |
-| model | command `benches/model_bench.py`: the fit's transistor runs (S-parameters, .noise, detector, a 20 ns two-tone transient at -30 dBm per tone), then the model's runs | s21_error_db, iip3_dbm, p1db_in_dbm and the record figures | 423 s |
+| model | command `benches/model_bench.py`: the fit's transistor runs (S-parameters, .noise, detector at four levels, two-tone at -35 and -30 dBm per tone and single tone at -20 and -15 dBm, each 20 ns of settling and a record at a fixed 9.77 ps step), then the model's runs | s21_error_db, iip3_dbm, p1db_in_dbm, transistor_iip3_dbm, iip3_error_db and the record figures | 493 s |
+| model_linear | command `benches/model_linear_bench.py`: the transistors' S-parameters at the pins and in the fixture, the linear fit, and the model's S-parameter run | gain_step_db, s21_band_error_db | 38 s |
 | logic | command `benches/logic_bench.py`: the sequencer's self-checking bench (Verilator) and reset test (Icarus), run once | failures, unknown_outputs | 17 s |
-| flow | command `flow/run.sh`: the stock OpenROAD flow of the sequencer, run once | violations, setup_slack_ns, hold_slack_ns, density_errors | 72 s |
+| flow | command `flow/run.sh`: the stock OpenROAD flow of the sequencer, run once | violations, setup_slack_ns, hold_slack_ns, density_errors | 76 s |
 
-The system, system_equal and detector times are not from that run. They are the wall times of single
-`signoff sim` runs at tt of the present decks, beside three to six other ngspice runs, and
-`doc/design_notes.rst` lists them beside the previous decks' runs.
+The whole `.ci/run` named under Results took 2343 s (39 minutes) on 8 cores. That meets the limit of
+45 minutes and misses the aim of 30 minutes by 9 minutes. The spec check of `signoff/lna.toml` took
+1993 s and its faults check 245 s; the venv, pytest, the layouts, the rule script and the three
+cells' configurations took the remaining 105 s. The spec check ran 15,178 s of runs on 8 cores
+(1,897 s if they packed perfectly): the system bench 6,891 s (22 runs of 236 to 469 s), the detector
+bench 3,023 s (12 runs of 226 to 344 s), the model bench 1,899 s (4 runs of 402 to 510 s, each with
+up to three ngspice runs of its own), system_equal 1,877 s (4 runs of 410 to 524 s), the bias bench
+780 s and all the rest 708 s. Runs start in the order of the rows, so the system runs of
+function_mismatch_ff_hot and the model_linear runs are among the last.
 
-The whole `.ci/run` named under Results took 4995 s (83 minutes) on 8 cores, which misses its aim of
-near 30 minutes by a factor of 2.8. Of that, the spec check of `signoff/lna.toml` took 4567 s and its
-faults check 255 s. The extracted core has 232 single-finger RF-mode devices where the schematic has
-116 two-finger instances, and a whole-macro transient took about 3.5 times as long as on the schematic
-when first measured (977 s of analysis at tt against 282 s, both with KLU). The system bench runs 22
-times (four corners, 16 mismatch samples and the two supply splits), at 914 to 1342 s of analysis each
-with eight runs in parallel, and the detector bench 12 times, at 377 to 628 s; these two set CI's time.
-The system bench runs at xtrtol 14 and the detector bench on the trapezoidal rule, which cut their
-steps against the previous settings (`benches/system.sp`, `doc/design_notes.rst`). In that earlier run
-a looser reltol (1e-3) cut a single system run at tt from 977 to 362 s of analysis but moved the held
-high-gain level by 4.6 mV of a 21 mV step, so the benches keep 1e-4. The previous whole run, before
-these two changes and before the model bench, did not finish within the CI time-out of 7200 s.
+The previous whole run, on commit 483e42e, took 4995 s, with 4567 s in the spec check. These changes
+cut it, none of which drops a row, corner, mismatch sample or sequence (`doc/design_notes.rst`):
+- The system bench runs the good and no-RF sequences at a 25 ns strobe (40 ns before the compare
+  phase), so its transient fell from 690 to 309 ns. The equal-level sequence runs on its own bench
+  at the four corners.
+- The detector bench reads its levels on the hold node with 25 ns phases, and det_out from a DC
+  sweep of the hold node.
+- The bias bench takes the inductor resistance spread from operating points instead of two more
+  start-up transients.
+
+The model bench grew from 423 to 493 s at tt, because its fit now runs two two-tone levels, a
+compression run and a model run for each share of the soft limit.
+
+The extracted core has 232 single-finger RF-mode devices where the schematic has 116 two-finger
+instances, and a whole-macro transient took about 3.5 times as long as on the schematic when first
+measured. The system bench runs at xtrtol 14 and the detector bench on the trapezoidal rule. A looser
+reltol (1e-3) cut a single system run at tt from 977 to 362 s of analysis in an earlier deck but moved
+the held high-gain level by 4.6 mV of a 21 mV step, so the benches keep 1e-4.
 
 We checked that the kit's rppd makes thermal noise in .noise: `tests/test_kit_noise.py` runs
 `tests/cases/rppd_noise.sp` and finds the noise of a 20 kohm rppd within 2 % of sqrt(4kTR) at 27 C, so
@@ -263,15 +284,15 @@ model_gain_step row holds the model's fitted gain step to at least 6 dB at every
 of its own (the transistors' S-parameters, the linear fit and the model's S-parameter run), so that a
 slip in the gain switch reaches the model through the fit.
 
-`make linearity` ran once, on 2026-12-24 at commit 3450862 with the core, bias and switch
-extracted, and its record is `doc/linearity.rst`. It ended with a failed run at every corner: the
-transistors' IM3 rises with slopes of 1.98 from -40 to -35 dBm per tone and 2.65 from -35 to -30 dBm
-at tt, so no three adjacent levels have slopes near 1 and 3 and their intercept is left blank. At
--40 dBm per tone the transistors' fifth-order products at tt are 3.4 dB below IM3, which suggests a
-floor of the transient near -76 dBm rather than a third-order term there. The review of the model
-bench later traced that floor to the two-tone's step control (`doc/design_review.rst`, K1). The
-model's intercepts over its own levels were -10.51 dBm at tt, -10.39 at ss_cold, -7.62 at ss_hot and
--11.07 at ff_cold.
+`make linearity` ran on 2026-12-25 at commit f670cfe with the core, bias and switch extracted, at the
+four corners, and its record is `doc/linearity.rst`. The transistors' two-tone runs there at five
+levels per tone from -45 to -25 dBm with the fixed step and settling of the bench. No run failed. The
+transistors' IM3 slope is 3.00 within 0.04 over -45 to -25 dBm at tt, and their intercept over the
+slope-3 window is -7.01 dBm at tt against the model's -7.06 dBm over the same levels. At ss_cold they
+read -7.84 and -7.87 dBm, at ss_hot -7.00 and -7.07 dBm, and at ff_cold -6.84 and -6.70 dBm (there
+over -45 to -30 dBm). The previous record, from the adaptive step, read IM3 slopes of 1.98 and
+2.65 at tt and had no transistor intercept. The review traced that to the step control
+(`doc/design_review.rst`, K1).
 
 The logic bench (`benches/logic_bench.py`) runs two simulations of `rtl/lna_selftest.sv`. The
 self-checking testbench `tb/lna_selftest_tb.sv` (Verilator, `--binary --timing`) puts the sequencer
