@@ -312,6 +312,17 @@ The signed-off macro was reviewed by reading the model, its bench and its record
 the model bench's two-tone deck of the transistors at tt on the extracted cells: with its own
 settings, with the step held at tmax, and at a fixed trapezoidal step with longer settling. The
 figures of the failing cases come from those runs, at -30 dBm per tone unless a level is given.
+The whole CI run of 659a3ed, with the fixes in place on the extracted cells, read the figures
+below. All are from the model bench or the model_linear bench at the four corners, except the
+fault's, which signoff's faults check read on a patched copy.
+
+- iip3 -7.80 to -6.75 dBm, with the transistors' IM3 slope over -35 and -30 dBm at 2.99 to 3.03,
+  and the seventh- and ninth-order bins 41.8 to 43.2 dB under the IM3 (K1, K2).
+- The model's intercept 0.05 to 0.15 dB above the transistors' (K3).
+- The compression fit's residual 0.02 to 0.34 dB and the detector law's 0.13 to 0.60 dB, both
+  largest at ss_cold, and p1db -17.34 to -17.03 dBm (K4).
+- model_s21_band 0.16 to 0.38 dB (K5).
+- model_gain_step 6.99 to 7.22 dB, and 1.95 to 2.48 dB with weak_gain_switch (K6).
 
 .. list-table::
    :header-rows: 1
