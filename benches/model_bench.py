@@ -197,13 +197,18 @@ def upper_tone_dbm(tones: TwoTone) -> float:
 
 # TRANSISTORS
 
+def macro_runs(decks: Decks) -> tuple[dict, float]:
+    # Both states at the macro's own pins, and the supply current of the same run
+    log = decks.run("macro_sparam", decks.prepare("model_macro_sparam.sp"))
+    macro = {state: mixed_mode(network_from_raw(read_raw(decks.folder / "macro_sparam" / f"macro_{state}.raw")))
+             for state in ("high", "low")}
+    return macro, echoed(log, "supply_ma")
+
+
 def linear_runs(decks: Decks, kelvin: float) -> dict:
     out = {}
 
-    log = decks.run("macro_sparam", decks.prepare("model_macro_sparam.sp"))
-    out["supply_ma"] = echoed(log, "supply_ma")
-    out["macro"] = {state: mixed_mode(network_from_raw(read_raw(decks.folder / "macro_sparam" / f"macro_{state}.raw")))
-                    for state in ("high", "low")}
+    out["macro"], out["supply_ma"] = macro_runs(decks)
 
     decks.run("sparam", decks.prepare("sparam.sp"))
     out["sparam"] = sparam_post.measure(decks.folder / "sparam")
@@ -543,8 +548,11 @@ def bench(decks: Decks, kelvin: float) -> dict:
         tag = level_name(level, "m").split("_")[1]
         figures[f"transistor_gain_drop_{tag}_db"] = transistor_drop
         figures[f"model_gain_drop_{tag}_db"] = model_drop
-    for name, seconds in decks.times.items():
-        figures[f"{name}_run_s"] = seconds
+    return with_run_times(figures, decks)
+
+
+def with_run_times(figures: dict, decks: Decks) -> dict:
+    figures = {**figures, **{f"{name}_run_s": seconds for name, seconds in decks.times.items()}}
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is {value}")

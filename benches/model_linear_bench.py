@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 from pathlib import Path
@@ -9,15 +8,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sparam_post  # noqa: E402
-from lna_meas import mixed_mode, network_from_raw, read_raw  # noqa: E402
-from model_bench import BenchError, Decks, fit_linear, write_model  # noqa: E402
+from model_bench import BenchError, Decks, fit_linear, macro_runs, with_run_times, write_model  # noqa: E402
 
 
 def bench(decks: Decks) -> dict:
     # TRANSISTORS
-    decks.run("macro_sparam", decks.prepare("model_macro_sparam.sp"))
-    macro = {state: mixed_mode(network_from_raw(read_raw(decks.folder / "macro_sparam" / f"macro_{state}.raw")))
-             for state in ("high", "low")}
+    macro, _ = macro_runs(decks)
     decks.run("sparam", decks.prepare("sparam.sp"))
     transistors = sparam_post.measure(decks.folder / "sparam")
 
@@ -36,12 +32,7 @@ def bench(decks: Decks) -> dict:
         "transistor_s21_high_db": transistors["s21_high_db"],
         "transistor_s21_low_db": transistors["s21_low_db"],
     }
-    for name, seconds in decks.times.items():
-        figures[f"{name}_run_s"] = seconds
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {value}")
-    return figures
+    return with_run_times(figures, decks)
 
 
 def main() -> int:
