@@ -28,13 +28,16 @@ build/itabi_lna.osdi: model/itabi_lna.va
 
 # DRAWN CELLS
 # Each script places the kit's PCells through KLayout's own Python, which holds the pya module.
+# The kit's PCell library writes and then deletes a file of a fixed name in the temp folder as it
+# loads, so two drawings at once (two planted-fault copies building together) can delete each
+# other's file and crash. Each drawing gets a temp folder of its own inside its tree.
 DRAWN := lna_core lna_bias lna_switch
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py
-	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) $< $@
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT_PYTHON) $< $@
 
 # The kit's LU.b and wide-metal spacing rules, measured by our own script on each drawn cell
 layout-rules: layout
