@@ -4,6 +4,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -108,27 +109,59 @@ def parse(output: str, bench: str, crossing: str, binding: set[str]):
     return figures, rows, missed
 
 
-def run(config: Path, crossing: str, bench: str) -> None:
+def source_state() -> str:
+    # The commit, and whether the tree that ran differed from it in what the benches read
+    head = subprocess.run(["git", "rev-parse", "--short=10", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise RuntimeError(f"git rev-parse failed: {head.stderr.strip()}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "benches", "cells", "layout", "model", "rtl",
+                              "signoff", "Makefile"], cwd=ROOT, capture_output=True, text=True)
+    return f"{head.stdout.strip()} {'with uncommitted changes' if changed.stdout.strip() else 'clean'}"
+
+
+def run(config: Path, crossing: str, bench: str, state: str) -> None:
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", crossing, "--samples", "0"]
+    started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (build_folder() / f"{crossing}.{bench}.log").write_text(f"exit {result.returncode}: {' '.join(command)}\n{output}")
+    (build_folder() / f"{crossing}.{bench}.log").write_text(
+        f"exit {result.returncode}: {' '.join(command)}\ncommit {state}\nstarted {started}\n{output}")
+
+
+def read_header(text: str) -> tuple[str, str, str, str]:
+    lines = text.split("\n", 3)
+    if len(lines) < 4 or not lines[0].startswith("exit ") or not lines[1].startswith("commit ") \
+            or not lines[2].startswith("started "):
+        raise ValueError("crossing log without its exit, commit and start lines")
+    status = lines[0].split(":")[0].removeprefix("exit ")
+    return status, lines[1].removeprefix("commit "), lines[2].removeprefix("started "), lines[3]
+
+
+def solvers(logs: list[str]) -> set[str]:
+    found = set()
+    for log in logs:
+        match = re.search(r"^Using (.+?) as Direct Linear Solver", log, re.MULTILINE)
+        found.add(match.group(1) if match else "not in the log")
+    return found
 
 
 def load(crossing: str, bench: str) -> dict:
     # The record is made from the logs of the last run of each pair, so a rerun of a few refreshes them.
-    status_line, _, output = (build_folder() / f"{crossing}.{bench}.log").read_text().partition("\n")
+    status, commit, started, output = read_header((build_folder() / f"{crossing}.{bench}.log").read_text())
     figures, rows, missed = parse(output, bench, crossing, binding_rows(crossing))
 
     # ngspice says so in its log when the DC solution failed and a transient found the point
     folder = ROOT / "build" / "signoff" / f"crossing_{crossing}.sim.{bench}"
-    logs = list(folder.glob(f"spec/{bench}/{crossing}*/run.log"))
-    fallback = any("Transient op started" in log.read_text(errors="replace") for log in logs)
+    logs = [log.read_text(errors="replace") for log in folder.glob(f"spec/{bench}/{crossing}*/run.log")]
+    fallback = any("Transient op started" in log for log in logs)
 
     return {
         "crossing": crossing,
         "bench": bench,
-        "status": status_line.split(":")[0].removeprefix("exit ") if status_line.startswith("exit ") else "unknown",
+        "status": status,
+        "commit": commit,
+        "started": started,
+        "solvers": solvers(logs),
         "figures": figures,
         "rows": rows,
         "missed": missed,
@@ -154,8 +187,23 @@ bench at each crossing. Each block's shortest bench and the system bench run at 
 four locked ones, with the rows of ``signoff/lna.toml`` judged by ``signoff sim`` there. Stretch
 rows, and rows held at other named corners, are left out of the verdict. The operating point column
 says whether ngspice found the DC solution or fell back to a transient. Each section holds one view
-of the circuit, and a run rewrites only its own section.
+of the circuit and names the commit, the dates and the linear solver of its runs. A run rewrites only
+its own section, and marks the older sections as superseded.
 """
+
+
+def shown_commit(state: str) -> str:
+    commit, _, tree = state.partition(" ")
+    return f"{commit} ({tree})" if tree else commit
+
+
+def run_line(records: list[dict]) -> str:
+    commits = sorted({shown_commit(record["commit"]) for record in records})
+    starts = sorted(record["started"] for record in records)
+    used = sorted(set().union(*(record["solvers"] for record in records)))
+    return (f"Run at commit {' and '.join(commits)}, started from {starts[0]} to {starts[-1]}, on ngspice's "
+            f"{' and '.join(used)} solver, with the integration method that each deck sets and the options of "
+            "``signoff/lna.toml``.")
 
 
 def section(records: list[dict], title: str) -> str:
@@ -163,6 +211,8 @@ def section(records: list[dict], title: str) -> str:
     lines = [
         title,
         "-" * len(title),
+        "",
+        run_line(records),
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -196,8 +246,24 @@ def sections(text: str) -> dict[str, str]:
     return found
 
 
+SUPERSEDED = "Superseded: "
+
+
+def superseded(text: str, commit: str) -> str:
+    # An older section stays for the record, marked under its title as not made at this commit
+    if SUPERSEDED in text:
+        return text
+    title, rule, rest = text.split("\n", 2)
+    made = re.search(r"^Run at commit (.+?), started", rest, re.MULTILINE)
+    origin = (f"these runs were made at commit {made.group(1)}" if made
+              else "these runs predate the record of commit, date and solver")
+    return f"{title}\n{rule}\n\n{SUPERSEDED}{origin}, before the runs at commit {commit}.\n{rest}"
+
+
 def write_record(records: list[dict], title: str, path: Path = RECORD) -> Path:
     kept = sections(path.read_text()) if path.exists() else {}
+    commit = " and ".join(sorted({shown_commit(record["commit"]) for record in records}))
+    kept = {name: superseded(text, commit) for name, text in kept.items() if name != title}
     kept[title] = section(records, title)
     # The schematic's section first, then the extracted views
     order = sorted(kept, key=lambda name: (not name.startswith("Schematic"), name))
@@ -213,11 +279,12 @@ def main() -> int:
     arguments = parser.parse_args()
 
     build_folder().mkdir(parents=True, exist_ok=True)
+    state = source_state()
     chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing[0] in arguments.only]
     jobs = []
     for name, process, vdd, vddd, temp, passives, _ in chosen:
         config = write_config(name, process, vdd, vddd, temp, passives)
-        jobs += [(config, name, bench) for bench in BENCHES if not arguments.benches or bench in arguments.benches]
+        jobs += [(config, name, bench, state) for bench in BENCHES if not arguments.benches or bench in arguments.benches]
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         list(pool.map(lambda job: run(*job), jobs))
@@ -229,7 +296,7 @@ def main() -> int:
     title = "Schematic" if current == "schematic" else f"Extracted cells ({current.removeprefix('extracted ')})"
     path = write_record(records, title)
     failures = [record for record in records if not record["figures"] or record["missed"]
-                or record["operating_point"] != "DC"]
+                or record["operating_point"] != "DC" or "not in the log" in record["solvers"]]
     for record in records:
         print(f"{record['crossing']:14s} {record['bench']:12s} {record['operating_point']:18s} {verdict(record)}")
     print(f"record written to {path.relative_to(ROOT)}; {len(failures)} of {len(records)} runs missed a row, "

@@ -62,11 +62,12 @@ def test_binding_rows_from_the_configuration():
 # RECORD WITH ONE SECTION A VIEW
 
 RECORD = {"crossing": "ss_cold", "bench": "hold", "status": "0", "figures": {},
-          "rows": [("hold_droop", "met")], "missed": [], "operating_point": "DC"}
+          "rows": [("hold_droop", "met")], "missed": [], "operating_point": "DC",
+          "commit": "0123456789 clean", "started": "2026-01-02 03:04 UTC", "solvers": {"SPARSE 1.3"}}
 
 
-def record(value):
-    return dict(RECORD, figures={"droop_mv": value})
+def record(value, commit="0123456789 clean"):
+    return dict(RECORD, figures={"droop_mv": value}, commit=commit)
 
 
 @pytest.mark.parametrize("first, second", [("Schematic", "Extracted cells (lna_core)"),
@@ -91,3 +92,50 @@ def test_record_without_sections_keeps_only_the_new_one(tmp_path):
     crossings.write_record([record("1.5")], "Schematic", path)
     assert list(crossings.sections(path.read_text())) == ["Schematic"]
     assert "no table here" not in path.read_text()
+
+
+def test_old_sections_are_marked_superseded_once(tmp_path):
+    path = tmp_path / "crossings.rst"
+    path.write_text(crossings.HEAD + "\nSchematic\n---------\n\nold table\n")
+    crossings.write_record([record("1.5", "aaaaaaaaaa clean")], "Extracted cells (lna_core)", path)
+    crossings.write_record([record("2.5", "bbbbbbbbbb with uncommitted changes")], "Extracted cells (lna_core)", path)
+    found = crossings.sections(path.read_text())
+
+    assert found["Schematic"].count(crossings.SUPERSEDED) == 1
+    assert "predate the record" in found["Schematic"]
+    assert crossings.SUPERSEDED not in found["Extracted cells (lna_core)"]
+    assert "Run at commit bbbbbbbbbb (with uncommitted changes)" in found["Extracted cells (lna_core)"]
+
+
+def test_a_section_made_at_an_older_commit_names_it(tmp_path):
+    path = tmp_path / "crossings.rst"
+    crossings.write_record([record("1.5", "aaaaaaaaaa clean")], "Schematic", path)
+    crossings.write_record([record("2.5", "bbbbbbbbbb clean")], "Extracted cells (lna_core)", path)
+    schematic = crossings.sections(path.read_text())["Schematic"]
+    assert "made at commit aaaaaaaaaa (clean), before the runs at commit bbbbbbbbbb (clean)" in schematic
+
+
+# RUN LINE AND LOGS
+
+def test_run_line_spans_every_commit_and_start_in_either_order():
+    early = dict(record("1", "aaaaaaaaaa clean"), started="2026-01-02 03:04 UTC")
+    late = dict(record("2", "bbbbbbbbbb clean"), started="2026-01-03 05:06 UTC", solvers={"KLU"})
+    for records in ([early, late], [late, early]):
+        line = crossings.run_line(records)
+        assert "aaaaaaaaaa (clean) and bbbbbbbbbb (clean)" in line
+        assert "from 2026-01-02 03:04 UTC to 2026-01-03 05:06 UTC" in line
+        assert "KLU and SPARSE 1.3 solver" in line
+
+
+def test_solver_read_from_each_log():
+    assert crossings.solvers(["x\nUsing SPARSE 1.3 as Direct Linear Solver\n", "Using KLU as Direct Linear Solver"]) \
+        == {"SPARSE 1.3", "KLU"}
+    assert crossings.solvers(["Circuit: x\n"]) == {"not in the log"}
+
+
+def test_log_header_read_and_missing_header_fails():
+    status, commit, started, output = crossings.read_header(
+        "exit 1: signoff sim x\ncommit 0123456789 clean\nstarted 2026-01-02 03:04 UTC\nbody\n")
+    assert (status, commit, started, output) == ("1", "0123456789 clean", "2026-01-02 03:04 UTC", "body\n")
+    with pytest.raises(ValueError):
+        crossings.read_header("exit 0: signoff sim x\nbody\n")
