@@ -89,11 +89,13 @@ flow:
 
 # DATASHEET
 # Outside CI. Draws doc/img/*.png and writes the tables of doc/datasheet.rst from one signoff run.
-# MODEL_RUN names another run that holds the model bench, for a run made without it.
+# MODEL_RUN names another run that holds the model bench, for a run made without it. RUN_NAME says
+# what the run was (its commit and date), and heads the model cards written to model/cards/.
 .PHONY: plots
 RUN ?= build/signoff/lna
 MODEL_RUN ?= $(RUN)
+RUN_NAME ?=
 
 plots: layout
 	$(PYTHON) doc/plots.py $(RUN) --model-run $(MODEL_RUN)
-	$(PYTHON) doc/datasheet_tables.py $(RUN) --model-run $(MODEL_RUN)
+	$(PYTHON) doc/datasheet_tables.py $(RUN) --model-run $(MODEL_RUN) --run-name "$(RUN_NAME)"

@@ -54,6 +54,24 @@ Block diagram
 Only one half of the core is drawn above, without its neutralisation capacitors. The ten inductors
 are lumped models (ind_q10, Q of 10 at 5.775 GHz) outside the drawn core.
 
+Inductors
+---------
+
+The integrator places the ten spirals, one of each below for each half. Each model carries its RF
+loss for a Q of 10 at 5.775 GHz and, apart from it, a DC resistance of 0.72 ohm/nH, which is a hand
+estimate for a TopMetal2 spiral and not a kit figure. The bias replica copies the DC resistance of
+Ls and L1 (58/6 times each, in lna_bias), because the core current flows through both, so the core
+current follows that estimate. The bias bench gives the core current with the estimate halved and
+doubled in every inductor.
+
+.. begin generated: inductors
+
+.. end generated: inductors
+
+.. begin generated: core_current
+
+.. end generated: core_current
+
 Pins
 ----
 
@@ -555,6 +573,10 @@ The view column says what was simulated:
 
 .. end generated: characteristics
 
+.. begin generated: power
+
+.. end generated: power
+
 Figures in mV are hold_droop (differential droop over 1 us) and comparator_skew_mismatch
 (threshold towards fail). The function rows are 1 when the self-test of a whole-macro transient
 latches pass for a good part and fail for a sequence with no RF. The function_equal_level row is 1
@@ -837,7 +859,9 @@ The Verilog-A model ``model/itabi_lna.va`` (module itabi_lna) is compiled by Ope
 ``make model`` into ``build/itabi_lna.osdi``. Its parameters are fitted by the model bench
 (``benches/model_bench.py``) from transistor runs of the macro at the same corner, with the drawn
 cells extracted. The bench writes the fitted card to ``RUN/spec/model/CORNER/model_params.spice``
-and the same values to ``model_parameters.txt`` beside it.
+and the same values to ``model_parameters.txt`` beside it. The cards of the run named in this
+datasheet are committed as ``model/cards/itabi_lna_CORNER.spice`` (model names itabi_lna_tt and so on),
+written by ``make plots``, whose first line names the run.
 
 .. list-table::
    :header-rows: 1
@@ -1146,6 +1170,13 @@ measured on the GDS that the run extracted.
      - 2352
 
 .. end generated: layout
+
+The pins of each drawn cell are below, from the GDS that ``make layout`` draws. Positions are the
+centres of the pin boxes in the cell's own coordinates.
+
+.. begin generated: pins
+
+.. end generated: pins
 
 Each cell has its own signoff configuration (``signoff/lna_core.toml``, ``lna_bias.toml``,
 ``lna_switch.toml``) with the kit's DRC deck, LVS against its schematic and one locked row on that
