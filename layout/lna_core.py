@@ -25,6 +25,14 @@ PAD = 2.0
 BOTTOM = 0.0
 TOP = M1_BASE + 51.0
 
+# SUBSTRATE TIES
+# A ring around both rows of each half and a bar between them, all ptap1 with a Metal1 strap.
+TIE_INNER = (20.6, 21.6)
+TIE_OUTER = (RISER[1] + 0.6, RISER[1] + 1.6)
+TIE_BOTTOM = (M1_BASE - 2.4, M1_BASE - 1.4)
+TIE_BAR = (M1_BASE + 6.9, M1_BASE + 7.9)
+TIE_TOP = (M2_BASE + 3.4, M2_BASE + 4.4)
+
 # CAPACITORS
 BYPASS = 42.0
 NEUTRAL_1 = 6.4
@@ -183,14 +191,41 @@ def bias_resistor(side, y, gate_end_y):
     side.box("Metal2", RB_OUTER, min(y, gate_end_y), RB_OUTER + 0.5, max(y + 0.5, gate_end_y))
 
 
+def tie(side, u1, y1, u2, y2, gap_u=0.0, gap_y=0.0):
+    """ptap1 inset by the gaps at its ends, bare diffusion in the gaps, and a Metal1 strap over the whole."""
+    width, length = snap(u2 - u1 - 2 * gap_u), snap(y2 - y1 - 2 * gap_y)
+    side.place("ptap1", {"w": f"{width:g}u", "l": f"{length:g}u"}, u1 + gap_u, y1 + gap_y)
+    side.box("Activ", u1, y1, u2, y2)
+    side.box("pSD", u1 - 0.03, y1 - 0.03, u2 + 0.03, y2 + 0.03)
+    side.box("Metal1", u1, y1, u2, y2)
+
+
+def substrate_ties(side):
+    """Ring and bar of ptap1 around the rows, strapped on Metal1 and stacked up to Metal5 at the edge."""
+    # The sides and the bar stop 0.1 um short of the ties they meet, because their end contacts
+    # would sit 0.16 um from the other tie's contacts (Cnt.b asks 0.18).
+    inner, outer = TIE_INNER, TIE_OUTER
+    for bottom, top in (TIE_BOTTOM, TIE_TOP):
+        tie(side, inner[0], bottom, outer[1], top)
+    for u1, u2 in (inner, outer):
+        tie(side, u1, TIE_BOTTOM[1], u2, TIE_TOP[0], gap_y=0.1)
+    tie(side, inner[1], TIE_BAR[0], outer[0], TIE_BAR[1], gap_u=0.1)
+
+    # VSS TO THE EDGE
+    # Ls returns to vss just outside this edge, beside the s1 pin, so the ring is brought out there
+    # on every metal up to Metal5 rather than only through the Metal1 strap to the axis.
+    side.stack("Metal1", "Metal5", outer[0], TIE_BOTTOM[0], EDGE, TIE_TOP[1])
+    side.drawing.port("Metal5", "vss", side.sign * (EDGE - PAD), TIE_BOTTOM[0], side.sign * EDGE, TIE_TOP[1])
+
+    # LINK TO THE AXIS
+    side.box("Metal1", 0.0, TIE_BAR[0] + 0.08, inner[1], TIE_BAR[1] - 0.08)
+
+
 def half(side, cn1_gate, cn1_drain, cn2_gate, cn2_drain):
     m1_row(side)
     m2_row(side)
 
-    # SUBSTRATE TIES
-    # One tie row between the rows keeps every finger within 8 um of a tie (LU.b allows 20).
-    side.place("ptap1", {"w": "46u", "l": "1u"}, ROW_START, M1_BASE + 6.9)
-    side.box("Metal1", 0.0, M1_BASE + 6.98, ROW_START + 1.0, M1_BASE + 7.82)
+    substrate_ties(side)
 
     # EDGE PORTS
     edge_port(side, "d1", "Metal5", M1_BASE + 0.5)
