@@ -1,9 +1,13 @@
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from layout import rules
 
 ACTIV, PSD, NWELL = rules.ACTIV, rules.PSD, rules.NWELL
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "layout_rules.toml").read_text())
 
 
 def draw(path, shapes):
@@ -66,23 +70,28 @@ def test_n_diffusion_in_a_well_needs_no_tie(tmp_path):
     assert result.passed
 
 
+@pytest.mark.parametrize("well_first", [True, False])
+def test_p_diffusion_in_a_well_is_no_tie(tmp_path, well_first):
+    case = CASES["well_source"]
+    well = [(ACTIV, *case["pplus"]), (PSD, *grow(case["pplus"], 0.1)), (NWELL, *case["nwell"])]
+    rest = [(ACTIV, *case["nplus"]), (ACTIV, *case["tie"]), (PSD, *grow(case["tie"], 0.1))]
+    shapes = well + rest if well_first else rest + well
+    result = finding(draw(tmp_path / "case.gds", shapes), "LU.b")
+    assert result.worst == pytest.approx(case["worst"], abs=0.01)
+    assert not result.passed
+
+
+def grow(box, margin):
+    x1, y1, x2, y2 = box
+    return x1 - margin, y1 - margin, x2 + margin, y2 + margin
+
+
 def test_no_tie_at_all_fails(tmp_path):
     result = finding(draw(tmp_path / "case.gds", nplus(0, 0)), "LU.b")
     assert not result.passed
 
 
 # WIDE-METAL SPACING
-
-CASES = [
-    # rule, layer, wide line's width, run, space inside the rule, space outside it
-    ("M1.e", (8, 0), 0.5, 5.0, 0.21, 0.23),
-    ("Mn.e Metal2", (10, 0), 1.0, 5.0, 0.23, 0.25),
-    ("Mn.e Metal5", (67, 0), 1.0, 5.0, 0.23, 0.25),
-    ("Mn.f Metal3", (30, 0), 11.0, 12.0, 0.55, 0.65),
-    ("M1.f", (8, 0), 11.0, 12.0, 0.55, 0.65),
-    ("TM2.bR", (134, 0), 6.0, 60.0, 4.9, 5.1),
-]
-
 
 def lines(layer, width, run, space, wide_first):
     wide = (0.0, width)
@@ -92,10 +101,12 @@ def lines(layer, width, run, space, wide_first):
 
 
 @pytest.mark.parametrize("wide_first", [True, False])
-@pytest.mark.parametrize("rule, layer, width, run, inside, outside", CASES)
-def test_wide_line_spacing_just_inside_and_outside(tmp_path, rule, layer, width, run, inside, outside, wide_first):
+@pytest.mark.parametrize("case", CASES["wide"], ids=lambda case: case["rule"].replace(" ", "-"))
+def test_wide_line_spacing_just_inside_and_outside(tmp_path, case, wide_first):
     # The narrow neighbour is 2.5 um wide, which is wide for the .e rules too; the .f rules and TM2.bR
     # need one line above 10 um or 5 um.
+    rule, layer, width, run, inside, outside = (case[key] for key in ("rule", "layer", "width", "run", "inside", "outside"))
+    layer = tuple(layer)
     near = finding(draw(tmp_path / "near.gds", lines(layer, width, run, inside, wide_first)), rule)
     far = finding(draw(tmp_path / "far.gds", lines(layer, width, run, outside, wide_first)), rule)
     assert near.worst == pytest.approx(inside, abs=0.001)
@@ -111,6 +122,33 @@ def test_narrow_lines_keep_the_base_space(tmp_path, wide_first):
     if not wide_first:
         shapes.reverse()
     assert finding(draw(tmp_path / "case.gds", shapes), "Mn.e Metal2").worst is None
+
+
+@pytest.mark.parametrize("neighbour_first", [True, False])
+@pytest.mark.parametrize("case", CASES["metal1_width"], ids=lambda case: f"{case['width']:.2f}")
+def test_metal1_width_threshold(tmp_path, case, neighbour_first):
+    line = ((8, 0), 0, 0, case["width"], 5)
+    neighbour = ((8, 0), case["width"] + case["space"], 0, case["width"] + case["space"] + 0.2, 5)
+    shapes = [neighbour, line] if neighbour_first else [line, neighbour]
+    result = finding(draw(tmp_path / "case.gds", shapes), "M1.e")
+    if case["wide"]:
+        assert result.worst == pytest.approx(case["space"], abs=0.001)
+        assert not result.passed
+    else:
+        assert result.worst is None
+        assert result.passed
+
+
+@pytest.mark.parametrize("stub_first", [True, False])
+@pytest.mark.parametrize("case", CASES["run"], ids=lambda case: case["rule"].replace(" ", "-"))
+def test_run_of_1_5_um_is_held_to_the_wide_space(tmp_path, case, stub_first):
+    layer = tuple(case["layer"])
+    line = (layer, 0, 0, 1, 5)
+    stub = (layer, 1 + case["space"], 2, 1.3 + case["space"], 3.5)
+    shapes = [stub, line] if stub_first else [line, stub]
+    result = finding(draw(tmp_path / "case.gds", shapes), case["rule"])
+    assert result.worst == pytest.approx(case["space"], abs=0.001)
+    assert not result.passed
 
 
 def test_short_run_is_not_held_to_the_wide_space(tmp_path):
