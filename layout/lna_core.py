@@ -29,9 +29,9 @@ TOP = M1_BASE + 51.0
 # A ring around both rows of each half and a bar between them, all ptap1 with a Metal1 strap.
 TIE_INNER = (20.6, 21.6)
 TIE_OUTER = (RISER[1] + 0.6, RISER[1] + 1.6)
-TIE_BOTTOM = (M1_BASE - 2.4, M1_BASE - 1.4)
+TIE_BOTTOM = (M1_BASE - 3.0, M1_BASE - 2.0)
 TIE_BAR = (M1_BASE + 6.9, M1_BASE + 7.9)
-TIE_TOP = (M2_BASE + 3.4, M2_BASE + 4.4)
+TIE_TOP = (M2_BASE + 4.0, M2_BASE + 5.0)
 
 # CAPACITORS
 BYPASS = 42.0
