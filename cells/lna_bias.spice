@@ -34,32 +34,35 @@ xsus startup vcas vss vss sg13_lv_nmos w=1u l=0.5u    $ on once vcas passes a Vt
 xsup pd startup vss vss sg13_lv_nmos w=1u l=0.5u      $ start-up sink on the PMOS diode
 
 * PMOS COPY INTO THE REPLICA
-* Seven units into six replica units, so each replica finger and each core finger carries 58.3 uA.
+* Seven units into six replica fingers, so each replica finger and each core finger carries 58.3 uA.
 * Wide for 0.22 V of Vsd, and 1 um long so that the copies at 0.22 V match the diode at 0.5 V.
-xp0 pd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8    $ diode, 50 uA
-xp1a rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8     $ 7 x 50 uA into rd
-xp1b rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xp1c rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xp1d rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xp1e rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xp1f rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-xp1g rd pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+* Every unit is drawn as two halves, so that the diode's halves can sit crossed about the centroid.
+xp0a pd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4    $ diode, 50 uA in two halves
+xp0b pd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1a rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4     $ 14 halves, 7 x 50 uA into rd
+xp1b rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1c rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1d rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1e rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1f rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1g rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1h rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1i rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1j rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1k rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1l rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1m rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xp1n rd pd vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 
 * REPLICA HALF-STACK, 6/58 OF ONE CORE HALF
-* Each unit is one finger of the core device, repeated so that each draws its own mismatch.
-xm2ra rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u    $ one M2 finger
-xm2rb rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
-xm2rc rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
-xm2rd rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
-xm2re rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
-xm2rf rd vg2 src2r vss sg13_lv_nmos w=2u l=0.13u
+* Three two-finger instances of each core device, drawn as those of lna_core.
+xm2ra rd vg2 src2r vss sg13_lv_nmos w=4u l=0.13u ng=2    $ M2 instances
+xm2rb rd vg2 src2r vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm2rc rd vg2 src2r vss sg13_lv_nmos w=4u l=0.13u ng=2
 xrl1 src2r d1r vss rppd w=20u l=0.75u b=0             $ 13.2 ohm, 58/6 x the 1.37 ohm DC resistance of L1
-xm1ra d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u    $ one M1 finger
-xm1rb d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
-xm1rc d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
-xm1rd d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
-xm1re d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
-xm1rf d1r vg1o s1r vss sg13_lv_nmos w=4u l=0.13u
+xm1ra d1r vg1o s1r vss sg13_lv_nmos w=8u l=0.13u ng=2    $ M1 instances
+xm1rb d1r vg1o s1r vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm1rc d1r vg1o s1r vss sg13_lv_nmos w=8u l=0.13u ng=2
 xrls s1r vss vss rppd w=20u l=0.69u b=0               $ 12.5 ohm, 58/6 x the 1.30 ohm DC resistance of Ls
 
 * TAP 0.22 V BELOW VDD
@@ -70,8 +73,10 @@ xntap tap iref vss vss sg13_lv_nmos w=2u l=1u        $ one 10 uA unit
 * Symmetrical OTA, so that VG1 can sit below the input common mode at ff_cold.
 xnt ts iref vss vss sg13_lv_nmos w=2u l=1u ng=1     $ tail, 2 units
 xnt2 ts iref vss vss sg13_lv_nmos w=2u l=1u
-xna pa rd_sense ts vss sg13_lv_nmos w=4u l=0.5u     $ input pair
-xnb pb tap ts vss sg13_lv_nmos w=4u l=0.5u
+xna1 pa rd_sense ts vss sg13_lv_nmos w=2u l=0.5u    $ input pair in halves, drawn ABBA
+xnb1 pb tap ts vss sg13_lv_nmos w=2u l=0.5u
+xnb2 pb tap ts vss sg13_lv_nmos w=2u l=0.5u
+xna2 pa rd_sense ts vss sg13_lv_nmos w=2u l=0.5u
 xpa pa pa vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpb pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpa2 vg1o pa vdd vdd sg13_lv_pmos w=2u l=0.5u       $ sources into VG1 when rd rises
