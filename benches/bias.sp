@@ -26,6 +26,11 @@ iprobe 0 rd dc 0 ac 0
 
 .ic v(xamp.xbias.vg1o)=0 v(xamp.vg1)=0
 
+* The kit's rppd model has a second root with its body pinched off. At ff_cold, with the bias
+* extracted with its wiring, the operating point at half the inductor resistance once settled there
+* with VG2 at 0 V and no current at all. The start-up transient ignores this nodeset (uic).
+.nodeset v(xamp.vg2)={vdd}
+
 .control
 set num_threads=1
 
