@@ -256,7 +256,7 @@ def replica(drawing, tracks):
     """rls on the Kelvin strap, the M1 units, rl1 and the M2 units, up from y = 0."""
     # rls: its vss head is the Kelvin strap, which runs on to the vss pin alone
     # Wiring by hand at 0.11 ohm/sq (Metal1), 0.088 (Metal2, Metal3) and 9 ohm a via: vss pin to
-    # rls 0.33 ohm (41 head vias 0.22, strap 3.45 um high 0.11), rls to the M1 sources 0.15 ohm
+    # rls 0.33 ohm (41 head vias 0.22, strap 3.35 um high 0.11), rls to the M1 sources 0.15 ohm
     # (head on three metals fed along its 20 um 0.11, strip ends 0.04). Magic's extraction reads
     # 1.0 and 0.7 ohm, because it ties each rppd end to one point of its head.
     head(drawing, -HEAD[1], -HEAD[0], ["Metal2", "Metal3"])
