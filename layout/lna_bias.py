@@ -218,7 +218,7 @@ def replica_stage(drawing, y, length, unit, height, gate, tracks):
     count = int((height - 0.3) / 0.48)
     first = base + (height - count * 0.48 + 0.29) / 2
     spots = []
-    for k, x in enumerate(UNIT_X):
+    for x in UNIT_X:
         drawing.place("nmos", unit[1], x, base)
         drawing.box("GatPoly", x + 0.34, base + height + 0.18, x + 0.98, base + height + 0.6)
         drawing.box("Cont", x + 0.58, base + height + 0.3, x + 0.74, base + height + 0.46)
