@@ -33,7 +33,13 @@ rf_inp -C_in- Lg - M1 (W1) <- Rb1 <-------------------------- VG1
 The table below is typed out by `doc/results_table.py` from `build/signoff/lna` of one whole
 `.ci/run` on a clean clone of commit 659a3ed, with an empty HOME on 8 cores (2343 s in all). The core,
 bias and switch are drawn, and every bench that holds them simulates their extracted netlists
-(capacitance only), with the lumped `ind_q10` inductors around them. The detector, holds, comparator
+(capacitance only), with the lumped `ind_q10` inductors around them. The bias is also extracted with
+its wiring resistance (`parasitics = "rc"`) in its own configuration, `signoff/lna_bias.toml`, where
+its own core_current and bias_loop_stability rows run on that netlist with the core and switch as
+schematics. `signoff/lna.toml` keeps the bias at capacitance only, because with the rc netlist one
+system run at tt took 385 to 393 s instead of 322 to 334 s (about 17 % more, and 3 to 5 minutes
+more of CI). The wiring resistance left in the replica's source path adds about 0.5 % to the core
+current at tt (bias bench, both extractions). The detector, holds, comparator
 and logic buffers are not drawn and stay schematic in every bench, and the comparator, hold and
 logic_drivers rows run on schematic cells alone. The View column says which of these a figure comes
 from: the extracted cells, the schematic, the Verilog-A model fitted at each corner to the extracted
