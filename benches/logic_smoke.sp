@@ -26,7 +26,7 @@ xlogic gain_high test_en strobe rst_n cmp_q gain_hi trk_zero trk_zero_b trk_high
 + trk_low trk_low_b share share_b cmp_clk test_pass test_done vdd vddd 0 lna_logic
 
 * NEXT-STAGE LOADS
-* Gate and wire loads of the analog blocks, and the tester on the two pads.
+* Gate and wire loads of the analog blocks, and a tester channel of 50 pF and 1 Mohm on each pad.
 cgain gain_hi 0 10f
 ctz trk_zero 0 20f
 ctzb trk_zero_b 0 20f
@@ -37,8 +37,10 @@ ctlb trk_low_b 0 20f
 csh share 0 20f
 cshb share_b 0 20f
 cclk cmp_clk 0 50f
-cpass test_pass 0 1p
-cdone test_done 0 1p
+cpass test_pass 0 50p
+rpass test_pass 0 1meg
+cdone test_done 0 50p
+rdone test_done 0 1meg
 
 .control
 set num_threads=1

@@ -40,8 +40,8 @@ xmix1 rf_outp vdd_fix 0 mixer_load
 xmix2 rf_outn vdd_fix 0 mixer_load
 
 * TESTER LOADS
-cpass test_pass 0 1p
-cdone test_done 0 1p
+xtester3 test_pass 0 tester_dc
+xtester4 test_done 0 tester_dc
 xpad5 det_out vdd_fix 0 rf_pad
 xtester1 det_out 0 tester_dc
 xpad6 det_ref vdd_fix 0 rf_pad

@@ -36,10 +36,10 @@ xp2 out mid vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2     ; 2:1 for equal rise an
 
 * PAD DRIVER
 .subckt logic_drv_pad in out vddd vss
-xn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; taper of 6 into the output stage
-xp1 mid in vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1      ; 2:1 for a vddd/2 threshold
-xn2 out mid vss vss sg13_lv_nmos w=12u l=0.13u ng=6      ; edge under 1 ns into 1.3 pF at ss_cold
-xp2 out mid vddd vddd sg13_lv_pmos w=24u l=0.13u ng=8    ; 2:1 for equal rise and fall
+xn1 mid in vss vss sg13_lv_nmos w=5u l=0.13u ng=1        ; taper of 6 into the output stage
+xp1 mid in vddd vddd sg13_lv_pmos w=10u l=0.13u ng=2     ; 2:1 for a vddd/2 threshold
+xn2 out mid vss vss sg13_lv_nmos w=30u l=0.13u ng=15     ; 90 % in 9.1 ns into a 50 pF tester channel at ss_cold
+xp2 out mid vddd vddd sg13_lv_pmos w=60u l=0.13u ng=20   ; 2:1 for equal rise and fall
 .ends logic_drv_pad
 
 * LEVEL SHIFTER
