@@ -8,13 +8,25 @@ itabi-lna whole macro with its self-test logic, good and no-RF tester sequences 
 .include system_tester.spice
 
 * SEQUENCES
-* The second sequence's reset falls 5 ns after the first one's bits are read.
+* Each reset falls 5 ns after the previous sequence's bits are read. The third sequence runs only
+* with edge_sequence = 1, at the tone window's low edge.
+.param edge_sequence = 0
+.param edge_dbm = -26
 .param base_no_rf = {sequence}
+.param base_edge = {2 * sequence}
+.param emf_edge = {sqrt(800 * pow(10, edge_dbm / 10) * 1m) / 2}
 .csparam base_no_rf = {base_no_rf}
+.csparam base_edge = {base_edge}
+.csparam edge_sequence = {edge_sequence}
+.csparam edge_dbm = {edge_dbm}
 vrst rst_src 0 pwl(0 0 10n 0 {10n + 100p} {vddd}
 + {read_bits + 5n} {vddd} {read_bits + 5n + 100p} 0
-+ {base_no_rf + 10n} 0 {base_no_rf + 10n + 100p} {vddd})
-venv env 0 pwl(0 0 {rf_on} 0 {rf_on + gate_edge} {emf_side} {rf_off} {emf_side} {rf_off + gate_edge} 0)
++ {base_no_rf + 10n} 0 {base_no_rf + 10n + 100p} {vddd}
++ {base_no_rf + read_bits + 5n} {vddd} {base_no_rf + read_bits + 5n + 100p} 0
++ {base_edge + 10n} 0 {base_edge + 10n + 100p} {vddd})
+venv env 0 pwl(0 0 {rf_on} 0 {rf_on + gate_edge} {emf_side} {rf_off} {emf_side} {rf_off + gate_edge} 0
++ {base_edge + rf_on} 0 {base_edge + rf_on + gate_edge} {emf_edge}
++ {base_edge + rf_off} {emf_edge} {base_edge + rf_off + gate_edge} 0)
 
 .control
 set num_threads=1
@@ -31,7 +43,7 @@ set num_threads=1
 set xtrtol=14
 option method=trap
 save v(test_pass) v(test_done) v(xdut.xrf.det_hold) v(xdut.xrf.cmp_p) v(xdut.xrf.cmp_n) v(vddd)
-let t_stop = base_no_rf + read_bits + 1n
+let t_stop = base_no_rf + read_bits + 1n + edge_sequence * sequence
 tran 10p $&t_stop 0 500p
 rusage time tranpoints accept rejected
 
@@ -44,6 +56,7 @@ let low_from = strobe_1 + 3 * period - 4n
 let compare_at = strobe_1 + 3 * period + compare / 2 - 1n
 let read_no_rf = base_no_rf + read_bits
 let compare_no_rf = base_no_rf + compare_at
+let read_edge = base_edge + read_bits
 
 * RESULTS
 * Each bit is read after test_done has risen, at the logic threshold.
@@ -78,6 +91,38 @@ let high_good_mv = (vh_good - v0_good) * 1000
 let low_good_mv = (vl_good - v0_good) * 1000
 let decision_good_mv = high_good_mv / 2 - low_good_mv
 
+* PAD SETTLING
+* test_done of the first sequence into the tester channel, against 50 % and 90 % of vddd after
+* the strobe 5 edge. test_pass has the same driver and load.
+let ninety = 1.8 * half
+let settle_from = strobe_5 - 1n
+meas tran done_half when v(test_done)=$&half rise=1 td=$&settle_from
+meas tran done_ninety when v(test_done)=$&ninety rise=1 td=$&settle_from
+let pad_half_ns = (done_half - strobe_5) * 1e9
+let pad_settle_ns = (done_ninety - strobe_5) * 1e9
+
+* LOW EDGE OF THE TONE WINDOW
+* The same pass bit and held difference in the third sequence.
+if edge_sequence eq 1
+  meas tran done_edge find v(test_done) at=$&read_edge
+  meas tran bit_edge find v(test_pass) at=$&read_edge
+  let edge_pass = (done_edge gt half) * (bit_edge gt half)
+  let edge_zero_from = base_edge + zero_from
+  let edge_zero_to = base_edge + zero_to
+  let edge_high_from = base_edge + high_from
+  let edge_high_to = base_edge + high_to
+  let edge_low_from = base_edge + low_from
+  let edge_low_to = base_edge + low_to
+  meas tran v0_edge avg v(xdut.xrf.det_hold) from=$&edge_zero_from to=$&edge_zero_to
+  meas tran vh_edge avg v(xdut.xrf.det_hold) from=$&edge_high_from to=$&edge_high_to
+  meas tran vl_edge avg v(xdut.xrf.det_hold) from=$&edge_low_from to=$&edge_low_to
+  let decision_edge_mv = ((vh_edge - v0_edge) / 2 - (vl_edge - v0_edge)) * 1000
+  echo "decision_edge_mv = $&decision_edge_mv"
+  echo "edge_pass = $&edge_pass"
+end
+
+echo "pad_half_ns = $&pad_half_ns"
+echo "pad_settle_ns = $&pad_settle_ns"
 echo "pass_good = $&pass_good"
 echo "pass_no_rf = $&pass_no_rf"
 echo "margin_good_mv = $&margin_good_mv"

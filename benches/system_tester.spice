@@ -20,13 +20,16 @@
 .csparam compare = {compare}
 .csparam strobe_1 = {strobe_1}
 .csparam read_bits = {read_bits}
+.csparam strobe_5 = {strobe_5}
 .csparam sequence = {sequence}
 
 * TONE
 * -25 dBm available from the 100-ohm differential source is 50.3 mV of differential EMF, or
 * 25.1 mV peak on each 50-ohm side in antiphase.
 .param f_rf = 5.775g
-.param emf_side = {sqrt(800 * pow(10, -2.5) * 1m) / 2}
+.param tone_dbm = -25
+.param emf_side = {sqrt(800 * pow(10, tone_dbm / 10) * 1m) / 2}
+.csparam tone_dbm = {tone_dbm}
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -73,8 +76,8 @@ xmix1 rf_outp vdd 0 mixer_load
 xmix2 rf_outn vdd 0 mixer_load
 
 * TESTER LOADS
-cpass test_pass 0 1p
-cdone test_done 0 1p
+xtester3 test_pass 0 tester_dc
+xtester4 test_done 0 tester_dc
 xpad5 det_out vdd 0 rf_pad
 xtester1 det_out 0 tester_dc
 xpad6 det_ref vdd 0 rf_pad
