@@ -8,10 +8,13 @@ itabi-lna whole macro with its self-test logic, equal-level tester sequence
 .include system_tester.spice
 
 * SEQUENCE
-* The tester raises its tone by the first-cut tt gain step of 9.3 dB 2 ns after strobe 3, once
-* the gain is low, which gives VL about equal to VH, as a dead gain switch would.
-.param step_db = 9.3
+* The tester raises its tone 2 ns after strobe 3, once the gain is low, by the gain step that the
+* detector reads at this corner, so VL comes out equal to VH, as a dead gain switch would give.
+* A step_db of 0 takes the raise from the corner table in the control section.
+.param step_db = 0
 .param emf_boost = {emf_side * pow(10, step_db / 20)}
+.csparam supply = {vdd}
+.csparam step_db = {step_db}
 vrst rst_src 0 pwl(0 0 10n 0 {10n + 100p} {vddd})
 venv env 0 pwl(0 0 {rf_on} 0 {rf_on + gate_edge} {emf_side}
 + {rf_boost} {emf_side} {rf_boost + gate_edge} {emf_boost}
@@ -19,6 +22,32 @@ venv env 0 pwl(0 0 {rf_on} 0 {rf_on + gate_edge} {emf_side}
 
 .control
 set num_threads=1
+
+* TONE RAISE
+* Raises in dB from the equal-level runs at each corner, which is told by its supply and
+* temperature. Any other pair leaves the raise unset, so the run stops and prints no figure.
+let celsius = $temp
+let raise = step_db
+if raise eq 0
+  if (abs(supply - 1.2) lt 1m) * (abs(celsius - 27) lt 0.5)
+    let raise = 7.9
+  end
+  if (abs(supply - 1.08) lt 1m) * (abs(celsius + 20) lt 0.5)
+    let raise = 8.32
+  end
+  if (abs(supply - 1.08) lt 1m) * (abs(celsius - 85) lt 0.5)
+    let raise = 7.66
+  end
+  if (abs(supply - 1.32) lt 1m) * (abs(celsius + 20) lt 0.5)
+    let raise = 8.38
+  end
+end
+if raise eq 0
+  echo "error: no tone raise for $&supply V and $&celsius C"
+  quit 1
+end
+alterparam step_db = $&raise
+reset
 
 * TIME STEP
 * As in the system bench.
@@ -53,10 +82,13 @@ meas tran vh_equal avg v(xdut.xrf.det_hold) from=$&high_from to=$&high_to
 meas tran vl_equal avg v(xdut.xrf.det_hold) from=$&low_from to=$&low_to
 let high_equal_mv = (vh_equal - v0_equal) * 1000
 let low_equal_mv = (vl_equal - v0_equal) * 1000
+let equal_level_db = 10 * log10(low_equal_mv / high_equal_mv)
 
 echo "margin_equal_mv = $&margin_equal_mv"
 echo "high_equal_mv = $&high_equal_mv"
 echo "low_equal_mv = $&low_equal_mv"
+echo "raise_db = $&raise"
+echo "equal_level_db = $&equal_level_db"
 echo "equal_level_fail = $&equal_level_fail"
 .endc
 .end
