@@ -1146,9 +1146,12 @@ Layout
 The core, bias and switch are drawn by one KLayout script each (``layout/``), which places the
 kit's PCells and draws the wiring. The inductors, the detector, the holds, the comparator and the
 logic are not drawn. The core's two halves mirror each other about one axis, with 29 two-finger
-instances of M1 and of M2 in a row each and a substrate tie row between the rows. The bias holds
-its replica units, PMOS copies and mirrors in common-centroid rows with dummies at their ends, and
-the switch keeps its PMOS and both rppd arms symmetric between the two drains. The sizes below are
+instances of M1 and of M2 in a row each, inside a strapped ring of substrate ties with a bar between
+the rows, and vss on Metal1 to Metal5 out to a pin at each outer edge, where Ls returns. The bias
+replica is drawn as the core is (two-finger instances at the core's pitch, with dummies), on top of
+its own copies of the Ls and L1 resistance with a Kelvin return of rls to vss, and its PMOS copies,
+mirrors and OTA input pair are common-centroid. The switch keeps its PMOS and both rppd arms
+symmetric between the two drains. The sizes below are
 measured on the GDS that the run extracted.
 
 .. begin generated: layout
@@ -1181,8 +1184,9 @@ centres of the pin boxes in the cell's own coordinates.
 Each cell has its own signoff configuration (``signoff/lna_core.toml``, ``lna_bias.toml``,
 ``lna_switch.toml``) with the kit's DRC deck, LVS against its schematic and one locked row on that
 cell alone. DRC runs without the antenna and density rules. ``layout/rules.py`` measures the kit's
-LU.b rule and the wide-metal spacing rules on the three GDS files. The extraction is capacitance
-only.
+LU.b rule and the wide-metal spacing rules on the three GDS files. The macro's benches extract the
+three cells with capacitance only. The bias's own configuration extracts it with its wiring
+resistance as well, and holds its core current there (core_current, at most 10 %).
 
 .. figure:: img/layout_lna_core.png
 

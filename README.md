@@ -328,10 +328,19 @@ installed, so it is not run, and the sequencer's LVS is not checked.
 The core, bias and switch are drawn by one KLayout script each (`layout/`), which places the kit's
 PCells and draws the wiring. The ten inductors, the detector, the holds, the comparator and the logic
 are not drawn. The core's two halves mirror each other about one axis, with 29 two-finger instances
-of M1 and of M2 in a row each, a substrate tie row between the rows, the neutralisation and bypass
-capacitors placed symmetrically, and its inductor pins on TopMetal2 at the cell's edge. The bias
-holds its replica units, PMOS copies and mirrors in common-centroid rows with dummies at their ends,
-and the switch keeps its PMOS and both rppd arms symmetric between d2p and d2n.
+of M1 and of M2 in a row each, the neutralisation and bypass capacitors placed symmetrically, and its
+inductor pins on TopMetal2 at the cell's edge. Each half's two rows sit inside a ring of ptap1 ties
+with a bar between the rows, all strapped on Metal1, and vss leaves each ring on a Metal1 to Metal5
+stack to a pin at the outer edge, beside the s1 pin where Ls returns (about 2.1 ohm from the ring's
+inner side, worked out from the drawn widths). The bias copies a core finger: its replica is three
+w=8u ng=2 instances of M1 and three w=4u ng=2 of M2 at the core's 1.6 um pitch with dummies at the
+row ends, and each replica row sits on the far end of its own rppd copy of L1 or Ls, strapped over
+the resistor's whole width with via arrays. rls returns to vss on its own strap (Kelvin), and the
+wiring left in each replica path is written beside the devices in `layout/lna_bias.py` (0.33 ohm from
+the vss pin to rls and 0.15 ohm from rls to the M1 sources, by hand). The PMOS diode and its seven
+copies are drawn in halves with the diode's halves crossed about the centroid, the iref and n1d
+units share one centroid on a dummy, and the OTA's input pair is drawn ABBA. The switch keeps its
+PMOS and both rppd arms symmetric between d2p and d2n.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) | DRC | LVS | Own rules (LU.b worst tie distance) | Own row, worst corner |
 |---|---|---|---|---|---|---|---|
