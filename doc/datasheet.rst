@@ -579,9 +579,13 @@ The view column says what was simulated:
 
 Figures in mV are hold_droop (differential droop over 1 us) and comparator_skew_mismatch
 (threshold towards fail). The function rows are 1 when the self-test of a whole-macro transient
-latches pass for a good part and fail for a sequence with no RF. The function_equal_level row is 1
-when a sequence with the tone raised by 9.3 dB in the low-gain phase latches fail, on the
-system_equal bench.
+latches pass for a good part and fail for a sequence with no RF. function_window_low is 1 when a
+third sequence in the same runs as function_mismatch_ff_hot, with the tone at -26 dBm, latches
+pass. The function_equal_level row is 1 when a sequence with the tone raised in the low-gain phase
+by the step that the detector reads at that corner latches fail, on the system_equal bench, and
+equal_level_match holds VL - VH of that sequence within 0.2 dB. pad_settle is the time from the
+strobe 5 edge to test_done at 90 % of vddd into a tester channel of 50 pF and 1 Mohm.
+comparator_weak_step is 1 when held levels of a 2.6 dB step latch pass.
 
 The model_s21 row compares the model with the transistors at 5.775 GHz in the high-gain state,
 where the fit sets the model's transconductance. It shows that the fit took and is not an
@@ -768,7 +772,8 @@ Self-test
 
 The sequencer is held in IDLE while test_en is low or rst_n is low, so the tester starts a sequence
 by raising test_en, or with a low pulse on rst_n while test_en is high. The sequencer then steps on
-each rising strobe edge. The tester's tone is -25 dBm at 5.775 GHz.
+each rising strobe edge. The tester's tone is -25 dBm at 5.775 GHz, and a good part passes for any
+tone level in the window given below.
 
 .. list-table::
    :header-rows: 1
@@ -836,13 +841,43 @@ strobe 4 by 25 ns: at ss_cold cmp_q then rose 0.7 ns after strobe 5 had latched 
    * - Tone off, after strobe 4
      - 2 ns
    * - test_pass and test_done read, after strobe 5
-     - half a period (12.5 ns)
+     - half a period (12.5 ns), into a tester channel of 50 pF and 1 Mohm
 
 The strobe period must be at most 1 us, because the held levels droop during the sequence (the
 hold_droop row). Slow DC readings of det_out must therefore be taken outside the sequence, with
-test_en low. The comparator decides pass when (VH + V0)/2 is above VL. Under the detector's square
-law this is a gain step above about 3.5 dB, at every corner and input level. The comparator is
-skewed towards fail, so equal levels, as a dead signal path gives, latch fail.
+test_en low. Each read pin is driven by a pad driver sized for a tester channel of 50 pF and 1 Mohm,
+and test_done reaches 90 % of vddd within the 12.5 ns before the read at every corner (pad_settle).
+
+The comparator decides pass when (VH + V0)/2 is above VL, which under the detector's square law is
+a gain step above about 3.5 dB. It is skewed towards fail, so equal levels, as a dead signal path
+gives, latch fail. The skew is a fixed voltage (0.85 to 1.94 mV over the comparator's mismatch
+samples), while the held difference of a good part grows with the tone's power, so the pass line
+holds only above a least tone level. The held difference is least at ff, 85 C and 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Tone level
+     - Good part
+     - Run
+   * - -26 dBm, the window's low edge
+     - passes
+     - function_window_low, ff at 85 C and 1.08 V, 8 mismatch samples, in the whole run above
+   * - -28.5 dBm
+     - passes (held difference 1.90 mV)
+     - system bench, nominal part at ff, 85 C and 1.08 V, commit 92b45f5
+   * - -29.5 dBm
+     - fails (1.42 mV)
+     - the same run
+   * - -15 dBm, the window's high edge
+     - passes (24.8 mV)
+     - system bench, nominal part at ss_cold, commit 92b45f5
+
+The window is therefore -26 to -15 dBm. At -29.5 dBm the nominal part at ff, 85 C and 1.08 V
+already fails, and a part at the largest skew of the samples stops passing near -28.2 dBm. No tone
+above -15 dBm was run: at -10 dBm the transient stopped at the tone's start with a time step too
+small in the bondwire model, so the part's behaviour there is not known.
 
 The pass bit checks the gain switch and the signal chain. It does not see a dead half of the core,
 which lowers S21 by about 6 dB but keeps the step. The tester therefore screens the absolute
