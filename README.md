@@ -239,10 +239,19 @@ the bias and gate resistors' noise is in every NF figure without an added source
 
 The system bench runs two sequences in one transient. A good sequence must latch pass, and a
 sequence with no RF (V0 = VH = VL) must latch fail. selftest_pass is 1 only when both do so, and
-every corner, mismatch sample and supply split runs both. The system_equal bench runs a third
-sequence at the four corners, in which the tester raises its tone by 9.3 dB in the low-gain phase
-(VL about VH, as a dead gain switch gives). equal_level_fail is 1 when it latches fail. Both decks
-include `benches/system_tester.spice`, which holds the tester, its loads and the macro.
+every corner, mismatch sample and supply split runs both. In the runs of function_mismatch_ff_hot
+(ff, 85 C, 1.08 V, where the held difference is least) a third sequence with the tone at -26 dBm, the
+low edge of the tone window, must latch pass too (function_window_low). The system_equal bench runs
+an equal-level sequence at the four corners, in which the tester raises its tone in the low-gain
+phase by the step that the detector reads at that corner (7.90 dB at tt, 8.32 dB at ss_cold,
+7.66 dB at ss_hot and 8.38 dB at ff_cold), so VL equals VH as a dead gain switch gives.
+equal_level_fail is 1 when it latches fail, and equal_level_match holds VL - VH within 0.2 dB. The
+raise is a tester calibration typed into the deck for the four corners and found by runs at each,
+because VL rises only 0.49 to 0.68 dB per dB of raise where the low-gain path compresses. The deck
+stops with an error at any other supply and temperature, so it does not run at the crossings. Both
+decks include `benches/system_tester.spice`, which holds the tester, its loads and the macro.
+test_pass and test_done each carry a tester channel of 50 pF and 1 Mohm in every bench that has
+them.
 
 ## Self-test
 
@@ -261,7 +270,12 @@ that was run on transistors, and the longest allowed is 1 us. The sequencer
 | 5 | DONE | gain_high | all track | reads test_pass and test_done |
 
 The comparator decides pass when (VH + V0)/2 is above VL, which under the detector's square law is a
-gain step above about 3.5 dB. It is skewed towards fail, so equal levels latch fail. The tester reads
+gain step above about 3.5 dB. It is skewed towards fail, so equal levels latch fail. The skew is a
+fixed voltage while the held difference grows with the tone's power, so a good part passes only
+above a least tone level. The datasheet gives the window from its runs: -26 dBm, held by
+function_window_low at ff, 85 C and 1.08 V over 8 samples, to -15 dBm, the highest level run.
+The pad drivers of test_pass and test_done are sized for a tester channel of 50 pF and 1 Mohm, and
+pad_settle holds test_done at 90 % of vddd within the 12.5 ns before the read at every corner. The tester reads
 the step itself, and the absolute high-gain level that screens a dead half, from det_out against V0.
 The strobe period must be at most 1 us: over that time the held levels droop by at most 0.5 mV
 at ff and 85 C, mostly through gate tunnelling into the comparator's large input pair (hold bench).
