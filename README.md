@@ -194,11 +194,11 @@ with eight runs in parallel and the core, bias and switch extracted.
 | bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then operating points with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 74 s |
 | power | 400 ns idle transient, high gain, test_en low | supply_mw | 23 s |
 | detector | 53 ns transient (RF off, then high and low gain at -25 dBm for 25 ns each) read on the hold node, a DC sweep of the hold node for det_out, then .ac in both states | step_error_db, high_level_mv, hold_step_error_db, pad_step_error_db | 262 s |
-| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe | selftest_pass, decision_good_mv | 244 s |
-| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe | equal_level_fail, margin_equal_mv | 483 s |
+| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe, and a third sequence at -26 dBm in the runs at ff, 85 C and 1.08 V | selftest_pass, decision_good_mv, pad_settle_ns, edge_pass | 244 s |
+| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe with the tone raise of its corner | equal_level_fail, equal_level_db, margin_equal_mv | 483 s |
 | logic_smoke | lna_logic alone, two sequences | logic_errors | 20 s |
-| comparator | track_hold and latch_comparator through the sequence from a 5 kohm, 1.2 pF detector model | skew_mv, decision checks | 13 s |
-| hold | the holds over a 1 us strobe period | droop_mv | 3 s |
+| comparator | peak_detector, track_hold and latch_comparator through the sequence, driven from 50 ohm by a 1 GHz tone whose levels come from a calibration staircase in the same run | skew_mv, dead_path_pass, small_step_pass, weak_step_pass | 13 s |
+| hold | peak_detector and the holds over a 1 us strobe period, driven by a 250 MHz tone at three level pairs from a calibration staircase | droop_mv | 3 s |
 | model | command `benches/model_bench.py`: the fit's transistor runs (S-parameters, .noise, detector at four levels, two-tone at -35 and -30 dBm per tone and single tone at -20 and -15 dBm, each 20 ns of settling and a record at a fixed 9.77 ps step), then the model's runs | s21_error_db, iip3_dbm, p1db_in_dbm, transistor_iip3_dbm, iip3_error_db and the record figures | 493 s |
 | model_linear | command `benches/model_linear_bench.py`: the transistors' S-parameters at the pins and in the fixture, the linear fit, and the model's S-parameter run | gain_step_db, s21_band_error_db | 38 s |
 | logic | command `benches/logic_bench.py`: the sequencer's self-checking bench (Verilator) and reset test (Icarus), run once | failures, unknown_outputs | 17 s |
