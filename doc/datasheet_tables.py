@@ -230,28 +230,7 @@ def detector_levels(run, corner: str) -> dict:
     return {name: printed(log, name) for name in names}
 
 
-def cell_size(run, cell: str) -> tuple[float, float]:
-    import klayout.db
-
-    path = Path(run) / "cells" / cell / "flat.gds"
-    if not path.is_file():
-        raise RunError(f"{shown(path)}: no such file")
-    layout = klayout.db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RunError(f"{shown(path)}: cannot read ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RunError(f"{shown(path)}: {len(tops)} top cells")
-    box = tops[0].dbbox()
-    if box.empty():
-        raise RunError(f"{shown(path)}: empty layout")
-    return box.width(), box.height()
-
-
-def cell_pins(path) -> list[tuple]:
-    # Each pin is a text on a metal's text datatype over a box on its pin datatype
+def gds_top(path):
     import klayout.db
 
     path = Path(path)
@@ -265,7 +244,22 @@ def cell_pins(path) -> list[tuple]:
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RunError(f"{shown(path)}: {len(tops)} top cells")
-    top = tops[0]
+    return layout, tops[0]
+
+
+def cell_size(run, cell: str) -> tuple[float, float]:
+    path = Path(run) / "cells" / cell / "flat.gds"
+    box = gds_top(path)[1].dbbox()
+    if box.empty():
+        raise RunError(f"{shown(path)}: empty layout")
+    return box.width(), box.height()
+
+
+def cell_pins(path) -> list[tuple]:
+    # Each pin is a text on a metal's text datatype over a box on its pin datatype
+    import klayout.db
+
+    layout, top = gds_top(path)
     pins = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
