@@ -2,6 +2,7 @@ import argparse
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
@@ -204,9 +205,10 @@ def run_line(records: list[dict]) -> str:
     commits = sorted({shown_commit(record["commit"]) for record in records})
     starts = sorted(record["started"] for record in records)
     used = sorted(set().union(*(record["solvers"] for record in records)))
-    return (f"Run at commit {' and '.join(commits)}, started from {starts[0]} to {starts[-1]}, on ngspice's "
-            f"{' and '.join(used)} solver, with the integration method that each deck sets and the options of "
-            "``signoff/lna.toml``.")
+    return "\n".join(textwrap.wrap(
+        f"Run at commit {' and '.join(commits)}, started from {starts[0]} to {starts[-1]}, on ngspice's "
+        f"{' and '.join(used)} solver, with the integration method that each deck sets and the options of "
+        "``signoff/lna.toml``.", 100, break_on_hyphens=False))
 
 
 def section(records: list[dict], title: str) -> str:
@@ -257,10 +259,12 @@ def superseded(text: str, commit: str) -> str:
     if SUPERSEDED in text:
         return text
     title, rule, rest = text.split("\n", 2)
-    made = re.search(r"^Run at commit (.+?), started", rest, re.MULTILINE)
-    origin = (f"these runs were made at commit {made.group(1)}" if made
-              else "these runs predate the record of commit, date and solver")
-    return f"{title}\n{rule}\n\n{SUPERSEDED}{origin}, before the runs at commit {commit}.\n{rest}"
+    made = re.search(r"(?:^|\s)Run at commit (.+?), started", " ".join(rest.split()))
+    origin = (f"made at commit {made.group(1)}" if made
+              else "made before this record named the commit, dates and solver of its runs")
+    note = textwrap.wrap(f"{SUPERSEDED}{origin}, and replaced by the runs at commit {commit}.", 100,
+                         break_on_hyphens=False)
+    return f"{title}\n{rule}\n\n" + "\n".join(note) + f"\n{rest}"
 
 
 def write_record(records: list[dict], title: str, path: Path = RECORD) -> Path:

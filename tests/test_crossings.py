@@ -102,17 +102,17 @@ def test_old_sections_are_marked_superseded_once(tmp_path):
     found = crossings.sections(path.read_text())
 
     assert found["Schematic"].count(crossings.SUPERSEDED) == 1
-    assert "predate the record" in found["Schematic"]
+    assert "made before this record named" in found["Schematic"]
     assert crossings.SUPERSEDED not in found["Extracted cells (lna_core)"]
-    assert "Run at commit bbbbbbbbbb (with uncommitted changes)" in found["Extracted cells (lna_core)"]
+    assert "Run at commit bbbbbbbbbb (with uncommitted changes)" in " ".join(found["Extracted cells (lna_core)"].split())
 
 
 def test_a_section_made_at_an_older_commit_names_it(tmp_path):
     path = tmp_path / "crossings.rst"
     crossings.write_record([record("1.5", "aaaaaaaaaa clean")], "Schematic", path)
     crossings.write_record([record("2.5", "bbbbbbbbbb clean")], "Extracted cells (lna_core)", path)
-    schematic = crossings.sections(path.read_text())["Schematic"]
-    assert "made at commit aaaaaaaaaa (clean), before the runs at commit bbbbbbbbbb (clean)" in schematic
+    schematic = " ".join(crossings.sections(path.read_text())["Schematic"].split())
+    assert "made at commit aaaaaaaaaa (clean), and replaced by the runs at commit bbbbbbbbbb (clean)" in schematic
 
 
 # RUN LINE AND LOGS
@@ -121,7 +121,7 @@ def test_run_line_spans_every_commit_and_start_in_either_order():
     early = dict(record("1", "aaaaaaaaaa clean"), started="2026-01-02 03:04 UTC")
     late = dict(record("2", "bbbbbbbbbb clean"), started="2026-01-03 05:06 UTC", solvers={"KLU"})
     for records in ([early, late], [late, early]):
-        line = crossings.run_line(records)
+        line = " ".join(crossings.run_line(records).split())
         assert "aaaaaaaaaa (clean) and bbbbbbbbbb (clean)" in line
         assert "from 2026-01-02 03:04 UTC to 2026-01-03 05:06 UTC" in line
         assert "KLU and SPARSE 1.3 solver" in line
