@@ -31,6 +31,24 @@
 .param emf_side = {sqrt(800 * pow(10, tone_dbm / 10) * 1m) / 2}
 .csparam tone_dbm = {tone_dbm}
 
+* STEP HINTS
+* The comparator's latch regenerates within about 13 ns of cmp_clk. With the 500 ps step limit and
+* xtrtol 14 the trapezoidal rule once lost convergence there (timestep too small at 125.2 ns, ff,
+* 85 C, 1.08 V, mismatch sample 7). The corners of this source, 1 ns apart from cmp_clk to strobe 5
+* in each of up to three sequences, are breakpoints that shorten the steps through the decision.
+.param hint = {strobe_4 + compare / 2}
+vhint hint_src 0 pwl(0 0
++ {hint + 0n} 0 {hint + 1n} 1 {hint + 2n} 0 {hint + 3n} 1 {hint + 4n} 0 {hint + 5n} 1 {hint + 6n} 0
++ {hint + 7n} 1 {hint + 8n} 0 {hint + 9n} 1 {hint + 10n} 0 {hint + 11n} 1 {hint + 12n} 0 {hint + 13n} 1
++ {hint + 14n} 0 {hint + 15n} 1 {hint + 16n} 0 {hint + 17n} 1 {hint + 18n} 0 {hint + 19n} 1 {hint + 20n} 0
++ {hint + sequence + 0n} 0 {hint + sequence + 1n} 1 {hint + sequence + 2n} 0 {hint + sequence + 3n} 1 {hint + sequence + 4n} 0 {hint + sequence + 5n} 1 {hint + sequence + 6n} 0
++ {hint + sequence + 7n} 1 {hint + sequence + 8n} 0 {hint + sequence + 9n} 1 {hint + sequence + 10n} 0 {hint + sequence + 11n} 1 {hint + sequence + 12n} 0 {hint + sequence + 13n} 1
++ {hint + sequence + 14n} 0 {hint + sequence + 15n} 1 {hint + sequence + 16n} 0 {hint + sequence + 17n} 1 {hint + sequence + 18n} 0 {hint + sequence + 19n} 1 {hint + sequence + 20n} 0
++ {hint + 2 * sequence + 0n} 0 {hint + 2 * sequence + 1n} 1 {hint + 2 * sequence + 2n} 0 {hint + 2 * sequence + 3n} 1 {hint + 2 * sequence + 4n} 0 {hint + 2 * sequence + 5n} 1 {hint + 2 * sequence + 6n} 0
++ {hint + 2 * sequence + 7n} 1 {hint + 2 * sequence + 8n} 0 {hint + 2 * sequence + 9n} 1 {hint + 2 * sequence + 10n} 0 {hint + 2 * sequence + 11n} 1 {hint + 2 * sequence + 12n} 0 {hint + 2 * sequence + 13n} 1
++ {hint + 2 * sequence + 14n} 0 {hint + 2 * sequence + 15n} 1 {hint + 2 * sequence + 16n} 0 {hint + 2 * sequence + 17n} 1 {hint + 2 * sequence + 18n} 0 {hint + 2 * sequence + 19n} 1 {hint + 2 * sequence + 20n} 0)
+rhint hint_src 0 1meg
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
