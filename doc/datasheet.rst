@@ -66,9 +66,61 @@ doubled in every inductor.
 
 .. begin generated: inductors
 
+.. list-table:: ind_q10 instances of cells/lna_amp.spice
+   :header-rows: 1
+
+   * - Inductor (each half)
+     - L (nH)
+     - DC resistance estimate (ohm)
+     - RF series loss (ohm)
+   * - Lg
+     - 3
+     - 2.16
+     - 10.89
+   * - Ls
+     - 1.8
+     - 1.30
+     - 6.53
+   * - L1
+     - 1.9
+     - 1.37
+     - 6.89
+   * - L2
+     - 1
+     - 0.72
+     - 3.63
+   * - L3
+     - 1.45
+     - 1.04
+     - 5.26
+
 .. end generated: inductors
 
 .. begin generated: core_current
+
+.. list-table:: bias bench of run build/signoff/lna
+   :header-rows: 1
+
+   * - Corner
+     - Core current (mA)
+     - DC resistance halved (mA)
+     - DC resistance doubled (mA)
+   * - tt
+     - 6.687
+     - 6.879
+     - 6.342
+   * - ss_cold
+     - 6.534
+     - 6.732
+     - 6.18
+   * - ss_hot
+     - 6.647
+     - 6.83
+     - 6.318
+   * - ff_cold
+     - 6.687
+     - 6.885
+     - 6.331
 
 .. end generated: core_current
 
@@ -252,41 +304,41 @@ The view column says what was simulated:
      - Run
    * - s21_high
      - >= 10 dB
-     - 16.39 (ff_cold)
-     - 16.72 (tt)
-     - 17.66 (ss_cold)
+     - 16.35 (ff_cold)
+     - 16.67 (tt)
+     - 17.6 (ss_cold)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - nf
      - <= 5 dB
-     - 2.805 (ff_cold)
-     - 3.24 (tt)
-     - 3.863 (ss_hot)
+     - 2.817 (ff_cold)
+     - 3.256 (tt)
+     - 3.886 (ss_hot)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - nf_typical
      - <= 3.5 dB
-     - 3.24 (tt)
-     - 3.24 (tt)
-     - 3.24 (tt)
+     - 3.256 (tt)
+     - 3.256 (tt)
+     - 3.256 (tt)
      - stretch, met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 1 run
    * - s11
      - <= -7 dB
-     - -17.89 (ff_cold)
-     - -15.02 (tt)
-     - -12.23 (ss_hot)
+     - -17.84 (ff_cold)
+     - -14.96 (tt)
+     - -12.15 (ss_hot)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - gain_step
      - >= 6 dB
      - 6.973 (ss_hot)
-     - 7.089 (tt)
-     - 7.225 (ff_cold)
+     - 7.087 (tt)
+     - 7.219 (ff_cold)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
@@ -300,25 +352,25 @@ The view column says what was simulated:
      - build/signoff/lna, 4 runs
    * - bias_stability
      - >= 45 deg
-     - 76.39 (ff_cold)
-     - 81.96 (tt)
-     - 85.47 (ss_hot)
+     - 73.97 (ff_cold)
+     - 79.84 (tt)
+     - 83.89 (ss_hot)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - detector_step
      - <= 1.5 dB
-     - 0.3343 (ss_cold)
-     - 0.3758 (tt)
-     - 0.3774 (ff_cold)
+     - 0.3322 (ss_cold)
+     - 0.375 (tt)
+     - 0.3763 (ff_cold)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - detector_step_mismatch
      - <= 1.5 dB
-     - 0.3652 (tt sample 4)
+     - 0.3568 (tt sample 5)
      - -
-     - 0.3978 (tt sample 1)
+     - 0.3833 (tt sample 1)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 8 runs
@@ -332,9 +384,9 @@ The view column says what was simulated:
      - build/signoff/lna, 1 run
    * - power
      - <= 10 mW
-     - 8.913 (tt)
-     - 8.913 (tt)
-     - 8.913 (tt)
+     - 8.915 (tt)
+     - 8.915 (tt)
+     - 8.915 (tt)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 1 run
@@ -364,25 +416,25 @@ The view column says what was simulated:
      - build/signoff/lna, 4 runs
    * - model_s21
      - <= 1 dB
-     - 0.0013 (ff_cold)
-     - 0.0161 (tt)
-     - 0.0472 (ss_hot)
+     - 0.002 (ff_cold)
+     - 0.017 (tt)
+     - 0.0479 (ss_hot)
      - met
      - model fitted to the extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - iip3
      - >= -14 dBm
-     - -7.798 (ss_cold)
-     - -6.859 (tt)
-     - -6.752 (ff_cold)
+     - -7.743 (ss_cold)
+     - -6.806 (tt)
+     - -6.698 (ff_cold)
      - met
      - model fitted to the extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - p1db
      - >= -22 dBm
-     - -17.34 (ss_cold)
-     - -17.25 (tt)
-     - -17.03 (ss_hot)
+     - -17.28 (ss_cold)
+     - -17.18 (tt)
+     - -16.96 (ss_hot)
      - stretch, met
      - model fitted to the extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
@@ -426,75 +478,43 @@ The view column says what was simulated:
      - met
      - the flow's Liberty corners
      - build/signoff/lna, 1 run
-   * - core_current
-     - <= 10 %
-     - 2.729 (tt)
-     - 2.729 (tt)
-     - 4.61 (ss_cold)
-     - met
-     - extracted cells (lna_core, lna_bias, lna_switch)
-     - build/signoff/lna, 4 runs
-   * - core_current_mismatch
-     - <= 10 %
-     - 0.4256 (tt sample 7)
+   * - function_mismatch_ff_hot
+     - >= 1
+     - 1 (ff_cold edge_sequence=1 temp=85 vdd=1.08 vddd=1.08 sample 1)
      - -
-     - 5.609 (tt sample 1)
+     - 1 (ff_cold edge_sequence=1 temp=85 vdd=1.08 vddd=1.08 sample 1)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 8 runs
-   * - logic_drivers
-     - <= 0
-     - 0 (tt)
-     - 0 (tt)
-     - 0 (tt)
-     - met
-     - schematic
-     - build/signoff/lna, 1 run
-   * - function_mismatch_ss_hot
+   * - function_window_low
      - >= 1
-     - 1 (ss_hot sample 1)
+     - 1 (ff_cold edge_sequence=1 temp=85 vdd=1.08 vddd=1.08 sample 1)
      - -
-     - 1 (ss_hot sample 1)
+     - 1 (ff_cold edge_sequence=1 temp=85 vdd=1.08 vddd=1.08 sample 1)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
-     - build/signoff/lna, 4 runs
-   * - comparator_dead_path
-     - <= 0
-     - 0 (tt)
-     - 0 (tt)
-     - 0 (tt)
-     - met
-     - schematic
-     - build/signoff/lna, 4 runs
-   * - comparator_small_step
-     - >= 1
-     - 1 (tt)
-     - 1 (tt)
-     - 1 (tt)
-     - met
-     - schematic
-     - build/signoff/lna, 4 runs
-   * - comparator_skew_mismatch
-     - >= 0
-     - 1.206 (tt sample 8)
-     - -
-     - 1.944 (tt sample 1)
-     - met
-     - schematic
      - build/signoff/lna, 8 runs
-   * - hold_droop
-     - <= 0.5
-     - 0.19 (ff_cold temp=85)
-     - 0.19 (ff_cold temp=85)
-     - 0.19 (ff_cold temp=85)
-     - met
-     - schematic
-     - build/signoff/lna, 1 run
    * - function_equal_level
      - >= 1
      - 1 (tt)
      - 1 (tt)
      - 1 (tt)
+     - met
+     - extracted cells (lna_core, lna_bias, lna_switch)
+     - build/signoff/lna, 4 runs
+   * - equal_level_match
+     - >= -0.2 and <= 0.2 dB
+     - -0.04443 (tt)
+     - -0.04443 (tt)
+     - 0.1166 (ss_cold)
+     - met
+     - extracted cells (lna_core, lna_bias, lna_switch)
+     - build/signoff/lna, 4 runs
+   * - function_mismatch_ss_hot
+     - >= 1
+     - 1 (ss_hot sample 1)
+     - -
+     - 1 (ss_hot sample 1)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
@@ -514,59 +534,123 @@ The view column says what was simulated:
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 1 run
+   * - pad_settle
+     - <= 12.5 ns
+     - 4.416 (ff_cold)
+     - 6.576 (tt)
+     - 9.962 (ss_hot)
+     - met
+     - extracted cells (lna_core, lna_bias, lna_switch)
+     - build/signoff/lna, 4 runs
+   * - core_current
+     - <= 10 %
+     - 2.7 (tt)
+     - 2.7 (tt)
+     - 4.592 (ss_cold)
+     - met
+     - extracted cells (lna_core, lna_bias, lna_switch)
+     - build/signoff/lna, 4 runs
+   * - core_current_mismatch
+     - <= 10 %
+     - 0.3049 (tt sample 3)
+     - -
+     - 9.103 (tt sample 2)
+     - met
+     - extracted cells (lna_core, lna_bias, lna_switch)
+     - build/signoff/lna, 8 runs
+   * - logic_drivers
+     - <= 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0 (tt)
+     - met
+     - schematic
+     - build/signoff/lna, 1 run
+   * - comparator_dead_path
+     - <= 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0 (tt)
+     - met
+     - schematic
+     - build/signoff/lna, 4 runs
+   * - comparator_small_step
+     - >= 1
+     - 1 (tt)
+     - 1 (tt)
+     - 1 (tt)
+     - met
+     - schematic
+     - build/signoff/lna, 4 runs
+   * - comparator_weak_step
+     - <= 0
+     - 0 (tt)
+     - 0 (tt)
+     - 0 (tt)
+     - met
+     - schematic
+     - build/signoff/lna, 4 runs
+   * - comparator_skew_mismatch
+     - >= 0
+     - 0.8461 (tt sample 1)
+     - -
+     - 1.581 (tt sample 4)
+     - met
+     - schematic
+     - build/signoff/lna, 8 runs
+   * - hold_droop
+     - <= 0.5
+     - 0.1706 (ff_cold temp=85)
+     - 0.1706 (ff_cold temp=85)
+     - 0.1706 (ff_cold temp=85)
+     - met
+     - schematic
+     - build/signoff/lna, 1 run
    * - s22_high
      - <= -10 dB
-     - -17.67 (tt)
-     - -17.67 (tt)
-     - -12.68 (ss_cold)
+     - -17.42 (tt)
+     - -17.42 (tt)
+     - -12.58 (ss_cold)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - s22_low
      - <= -7 dB
-     - -11.82 (ss_cold)
-     - -10.64 (tt)
-     - -9.891 (ff_cold)
+     - -11.79 (ss_cold)
+     - -10.62 (tt)
+     - -9.875 (ff_cold)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - headroom_mismatch
      - >= 150 mV
-     - 161.1 (ss_cold sample 1)
+     - 162 (ss_cold sample 2)
      - -
-     - 174 (ss_cold sample 4)
+     - 179.3 (ss_cold sample 5)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 8 runs
    * - nf_fast_hot
      - <= 5 dB
-     - 3.804 (ff_cold temp=85 vdd=1.32)
+     - 3.818 (ff_cold temp=85 vdd=1.32)
      - -
-     - 3.915 (ff_cold temp=85 vdd=1.08)
+     - 3.929 (ff_cold temp=85 vdd=1.08)
      - met
      - extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 2 runs
-   * - function_mismatch_ff_hot
-     - >= 1
-     - 1 (ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1)
-     - -
-     - 1 (ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1)
-     - met
-     - extracted cells (lna_core, lna_bias, lna_switch)
-     - build/signoff/lna, 8 runs
    * - model_gain_step
      - >= 6 dB
-     - 6.986 (ss_hot)
-     - 7.108 (tt)
-     - 7.222 (ff_cold)
+     - 6.985 (ss_hot)
+     - 7.105 (tt)
+     - 7.215 (ff_cold)
      - met
      - model fitted to the extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
    * - model_s21_band
      - <= 1 dB
-     - 0.1576 (ff_cold)
-     - 0.2201 (tt)
-     - 0.382 (ss_cold)
+     - 0.1495 (ff_cold)
+     - 0.2291 (tt)
+     - 0.393 (ss_cold)
      - met
      - model fitted to the extracted cells (lna_core, lna_bias, lna_switch)
      - build/signoff/lna, 4 runs
@@ -574,6 +658,9 @@ The view column says what was simulated:
 .. end generated: characteristics
 
 .. begin generated: power
+
+The supply power is 8.915 mW at tt in the run above (power row). Over the crossings of
+``doc/crossings.rst`` (runs at commit 8f17010ce1 (clean)), the highest is 10.16 mW, at ff_wcs_hot.
 
 .. end generated: power
 
@@ -611,28 +698,28 @@ referred to a source at 290 K.
      - Low gain, tt
      - Low gain, four corners
    * - S21 at 5.775 GHz (dB)
-     - 16.72
-     - 16.39 to 17.66
-     - 9.63
-     - 9.17 to 10.57
+     - 16.67
+     - 16.35 to 17.60
+     - 9.58
+     - 9.13 to 10.51
    * - S11, worst in band (dB)
-     - -15.30
-     - -18.91 to -12.41
-     - -15.02
-     - -17.89 to -12.23
+     - -15.25
+     - -18.83 to -12.36
+     - -14.96
+     - -17.84 to -12.15
    * - S22, worst in band (dB)
-     - -17.67
-     - -17.67 to -12.68
-     - -10.64
-     - -11.82 to -9.89
+     - -17.42
+     - -17.42 to -12.58
+     - -10.62
+     - -11.79 to -9.87
    * - NF, worst in band (dB)
-     - 2.77
-     - 2.35 to 3.35
-     - 3.24
-     - 2.81 to 3.86
+     - 2.78
+     - 2.36 to 3.37
+     - 3.26
+     - 2.82 to 3.89
    * - Gain step (dB)
      - 7.09
-     - 6.97 to 7.23
+     - 6.97 to 7.22
      - -
      - -
 
@@ -677,25 +764,25 @@ the four corners, for the transistors and the model, is recorded in ``doc/linear
      - ss_hot
      - ff_cold
    * - Model IIP3, five-level intercept (dBm)
-     - -6.86
-     - -7.80
-     - -6.91
-     - -6.75
+     - -6.81
+     - -7.74
+     - -6.85
+     - -6.70
    * - Transistors' IIP3, intercept at -35 and -30 dBm (dBm)
-     - -6.99
-     - -7.84
-     - -7.01
-     - -6.90
+     - -6.93
+     - -7.79
+     - -6.95
+     - -6.84
    * - Model less transistors (dB)
      - 0.13
      - 0.05
      - 0.10
      - 0.15
    * - Model input P1dB (dBm)
-     - -17.25
-     - -17.34
-     - -17.03
-     - -17.29
+     - -17.18
+     - -17.28
+     - -16.96
+     - -17.23
 
 .. end generated: linearity
 
@@ -729,15 +816,15 @@ sweep of the hold node, which is where the pad settles with the tester's 50 pF o
      - ss_hot
      - ff_cold
    * - High-gain level above zero (mV)
-     - 17.76
-     - 21.95
-     - 16.74
-     - 17.17
+     - 17.56
+     - 21.65
+     - 16.51
+     - 17.02
    * - Low-gain level above zero (mV)
-     - 3.78
-     - 4.63
-     - 3.65
-     - 3.55
+     - 3.74
+     - 4.57
+     - 3.60
+     - 3.52
    * - det_out zero less det_ref (mV)
      - 0.043
      - 0.046
@@ -747,14 +834,14 @@ sweep of the hold node, which is where the pad settles with the tester's 50 pF o
      - 7.09
      - 7.09
      - 6.97
-     - 7.23
+     - 7.22
    * - Step read from the levels (dB)
      - 6.71
      - 6.76
      - 6.61
-     - 6.85
+     - 6.84
    * - Step error (dB)
-     - 0.38
+     - 0.37
      - 0.33
      - 0.36
      - 0.38
@@ -968,55 +1055,55 @@ states rather than at the frequency of the fit alone.
      - ss_hot
      - ff_cold
    * - S21 high gain, model (dB)
-     - 16.70
-     - 17.62
-     - 16.64
-     - 16.39
+     - 16.65
+     - 17.56
+     - 16.58
+     - 16.35
    * - S21 high gain, transistors (dB)
-     - 16.72
-     - 17.66
-     - 16.69
-     - 16.39
+     - 16.67
+     - 17.60
+     - 16.63
+     - 16.35
    * - Gain step, model (dB)
      - 7.11
      - 7.11
      - 6.99
-     - 7.22
+     - 7.21
    * - Gain step, transistors (dB)
      - 7.09
      - 7.09
      - 6.97
-     - 7.23
+     - 7.22
    * - NF high gain, model (dB)
-     - 2.75
-     - 2.44
-     - 3.32
-     - 2.34
-   * - NF high gain, transistors (dB)
-     - 2.77
-     - 2.47
-     - 3.35
+     - 2.76
+     - 2.45
+     - 3.33
      - 2.35
+   * - NF high gain, transistors (dB)
+     - 2.78
+     - 2.48
+     - 3.37
+     - 2.36
    * - NF low gain, model (dB)
-     - 2.97
-     - 2.61
-     - 3.55
-     - 2.56
+     - 2.98
+     - 2.62
+     - 3.57
+     - 2.57
    * - NF low gain, transistors (dB)
-     - 3.24
-     - 2.84
-     - 3.86
-     - 2.81
+     - 3.26
+     - 2.85
+     - 3.89
+     - 2.82
    * - Detector step, model (dB)
      - 6.50
-     - 6.29
-     - 6.47
+     - 6.31
+     - 6.48
      - 6.62
    * - Detector step, transistors (dB)
      - 6.71
      - 6.77
      - 6.61
-     - 6.89
+     - 6.88
 
 .. end generated: agreement
 
@@ -1033,135 +1120,135 @@ Model parameters per corner:
      - ss_hot
      - ff_cold
    * - ``r_in`` (ohm)
-     - 40.47
-     - 45.94
-     - 43.25
-     - 38.57
+     - 40.73
+     - 46.01
+     - 43.51
+     - 38.6
    * - ``l_in`` (nH)
-     - 5.52
-     - 5.317
-     - 5.435
-     - 5.565
+     - 5.509
+     - 5.315
+     - 5.42
+     - 5.566
    * - ``c_in`` (fF)
-     - 99.65
-     - 106.7
-     - 104.7
-     - 95.06
+     - 100.1
+     - 107
+     - 105.2
+     - 95.28
    * - ``g_tank`` (mS)
-     - 18.28
-     - 25.76
-     - 26.89
-     - 13.63
+     - 18.58
+     - 26.16
+     - 27.44
+     - 13.79
    * - ``c_tank`` (pF)
-     - 2.419
-     - 3.814
-     - 3.952
-     - 1.712
+     - 2.476
+     - 3.905
+     - 4.083
+     - 1.735
    * - ``l_tank`` (nH)
-     - 0.3
-     - 0.1969
-     - 0.1872
-     - 0.4155
+     - 0.294
+     - 0.1929
+     - 0.1818
+     - 0.4111
    * - ``gm_high`` (mS)
-     - 44.16
-     - 48.95
-     - 42.35
-     - 43.24
+     - 43.86
+     - 48.42
+     - 41.99
+     - 42.94
    * - ``gm_low`` (mS)
-     - 20.15
-     - 22.74
-     - 19.78
-     - 20.02
+     - 20.09
+     - 22.57
+     - 19.69
+     - 19.96
    * - ``k3`` (1/V^2)
-     - 7.039
-     - 5.067
-     - 6.004
-     - 7.631
+     - 6.917
+     - 5.003
+     - 5.857
+     - 7.551
    * - ``i_limit`` (mA)
      - 7.748
-     - 8.877
-     - 7.832
-     - 7.378
+     - 8.837
+     - 7.834
+     - 7.367
    * - ``g_out_high`` (mS)
-     - 1.204
-     - 0.1925
-     - 0.2087
-     - 2.188
+     - 1.209
+     - 0.2153
+     - 0.2355
+     - 2.182
    * - ``c_out_high`` (fF)
      - 135.1
-     - 140.7
-     - 141.3
+     - 140.6
+     - 141.1
      - 130.3
    * - ``r_branch_high`` (ohm)
-     - 62.53
-     - 48.54
-     - 50.81
-     - 77.51
+     - 62.68
+     - 48.65
+     - 50.93
+     - 77.73
    * - ``l_branch_high`` (nH)
-     - 8.757
-     - 7.309
-     - 7.335
-     - 11.79
+     - 8.803
+     - 7.365
+     - 7.398
+     - 11.83
    * - ``c_branch_high`` (fF)
-     - 111.8
-     - 138.4
-     - 137.3
-     - 79.79
+     - 111.4
+     - 137.5
+     - 136.3
+     - 79.66
    * - ``g_out_low`` (mS)
-     - 4.303
-     - 3.686
-     - 3.756
-     - 5.419
+     - 4.311
+     - 3.704
+     - 3.774
+     - 5.407
    * - ``c_out_low`` (fF)
      - 139.7
      - 131.4
      - 128.8
-     - 147
+     - 147.2
    * - ``r_branch_low`` (ohm)
-     - 188.4
-     - 166
-     - 177.3
+     - 189
+     - 166.7
+     - 178.1
      - 233.2
    * - ``l_branch_low`` (nH)
-     - 8.921
-     - 8.196
-     - 8.896
-     - 12.6
+     - 8.991
+     - 8.29
+     - 9.004
+     - 12.58
    * - ``c_branch_low`` (fF)
-     - 134.7
-     - 142.9
-     - 126.6
-     - 88.75
+     - 133.7
+     - 141.3
+     - 125.1
+     - 89.05
    * - ``noise_in`` (nV/sqrt(Hz))
-     - 1.317
-     - 1.217
-     - 1.506
-     - 1.181
+     - 1.32
+     - 1.221
+     - 1.51
+     - 1.183
    * - ``i_supply`` (mA)
-     - 7.427
-     - 7.239
-     - 7.365
-     - 7.45
+     - 7.429
+     - 7.24
+     - 7.368
+     - 7.451
    * - ``det_zero`` (mV)
      - 743.6
      - 869.8
      - 745.3
      - 730.9
    * - ``det_gain`` (V at 1 V)
-     - 0.4769
-     - 0.4125
-     - 0.4679
-     - 0.5006
+     - 0.478
+     - 0.4189
+     - 0.4691
+     - 0.5018
    * - ``det_power``
-     - 1.849
-     - 1.774
-     - 1.861
-     - 1.859
+     - 1.85
+     - 1.781
+     - 1.862
+     - 1.86
    * - ``det_tau`` (ns)
-     - 4.069
-     - 2.803
-     - 4.513
-     - 3.602
+     - 4.075
+     - 2.814
+     - 4.523
+     - 3.606
    * - ``square_tau`` (ns)
      - 1
      - 1
@@ -1201,8 +1288,8 @@ measured on the GDS that the run extracted.
      - 160.8 x 84.0
      - 13511
    * - lna_bias
-     - 120.7 x 106.2
-     - 12822
+     - 125.5 x 110.0
+     - 13814
    * - lna_switch
      - 48.0 x 49.0
      - 2352
@@ -1213,6 +1300,215 @@ The pins of each drawn cell are below, from the GDS that ``make layout`` draws. 
 centres of the pin boxes in the cell's own coordinates.
 
 .. begin generated: pins
+
+.. list-table:: pins of the GDS in build/gds
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Layer
+     - Centre x, y (um)
+     - Pin box (um)
+   * - lna_core
+     - c2n
+     - TopMetal2
+     - 37.00, 1.00
+     - 4.00 x 2.00
+   * - lna_core
+     - c2p
+     - TopMetal2
+     - -37.00, 1.00
+     - 4.00 x 2.00
+   * - lna_core
+     - cinn
+     - TopMetal2
+     - 79.42, 23.00
+     - 2.00 x 2.00
+   * - lna_core
+     - cinp
+     - TopMetal2
+     - -79.42, 23.00
+     - 2.00 x 2.00
+   * - lna_core
+     - d1n
+     - TopMetal2
+     - 79.42, 34.50
+     - 2.00 x 2.00
+   * - lna_core
+     - d1p
+     - TopMetal2
+     - -79.42, 34.50
+     - 2.00 x 2.00
+   * - lna_core
+     - d2n
+     - TopMetal2
+     - 79.42, 46.50
+     - 2.00 x 2.00
+   * - lna_core
+     - d2p
+     - TopMetal2
+     - -79.42, 46.50
+     - 2.00 x 2.00
+   * - lna_core
+     - g1n
+     - TopMetal2
+     - 79.42, 30.00
+     - 2.00 x 2.00
+   * - lna_core
+     - g1p
+     - TopMetal2
+     - -79.42, 30.00
+     - 2.00 x 2.00
+   * - lna_core
+     - g2n
+     - TopMetal2
+     - 79.42, 50.50
+     - 2.00 x 2.00
+   * - lna_core
+     - g2p
+     - TopMetal2
+     - -79.42, 50.50
+     - 2.00 x 2.00
+   * - lna_core
+     - inn
+     - TopMetal2
+     - 59.72, 1.00
+     - 4.00 x 2.00
+   * - lna_core
+     - inp
+     - TopMetal2
+     - -59.72, 1.00
+     - 4.00 x 2.00
+   * - lna_core
+     - outn
+     - TopMetal2
+     - 60.00, 83.00
+     - 4.00 x 2.00
+   * - lna_core
+     - outp
+     - TopMetal2
+     - -60.00, 83.00
+     - 4.00 x 2.00
+   * - lna_core
+     - s1n
+     - TopMetal2
+     - 79.42, 38.50
+     - 2.00 x 2.00
+   * - lna_core
+     - s1p
+     - TopMetal2
+     - -79.42, 38.50
+     - 2.00 x 2.00
+   * - lna_core
+     - src2n
+     - TopMetal2
+     - 79.42, 42.50
+     - 2.00 x 2.00
+   * - lna_core
+     - src2p
+     - TopMetal2
+     - -79.42, 42.50
+     - 2.00 x 2.00
+   * - lna_core
+     - vg1
+     - Metal2
+     - 0.00, 1.00
+     - 2.00 x 2.00
+   * - lna_core
+     - vg2
+     - Metal2
+     - 0.00, 82.75
+     - 2.00 x 2.50
+   * - lna_core
+     - vss
+     - Metal5
+     - -79.42, 39.40
+     - 2.00 x 18.80
+   * - lna_core
+     - vss
+     - Metal5
+     - 79.42, 39.40
+     - 2.00 x 18.80
+   * - lna_core
+     - vss
+     - Metal1
+     - 0.00, 0.50
+     - 1.00 x 1.00
+   * - lna_bias
+     - iref
+     - Metal4
+     - -1.00, 44.00
+     - 1.00 x 0.26
+   * - lna_bias
+     - rd
+     - Metal4
+     - -1.00, 52.00
+     - 1.00 x 1.00
+   * - lna_bias
+     - rd_sense
+     - Metal4
+     - -1.00, 58.00
+     - 1.00 x 0.26
+   * - lna_bias
+     - vdd
+     - Metal4
+     - -1.00, 20.00
+     - 1.00 x 2.00
+   * - lna_bias
+     - vg1
+     - Metal4
+     - 123.55, 103.00
+     - 1.00 x 0.26
+   * - lna_bias
+     - vg2
+     - Metal4
+     - 123.55, 64.00
+     - 1.00 x 0.26
+   * - lna_bias
+     - vss
+     - Metal2
+     - -1.00, -1.91
+     - 1.00 x 3.05
+   * - lna_switch
+     - d2n
+     - Metal2
+     - 23.50, 14.20
+     - 1.00 x 1.60
+   * - lna_switch
+     - d2p
+     - Metal2
+     - -23.50, 14.20
+     - 1.00 x 1.60
+   * - lna_switch
+     - gain_hi
+     - Metal3
+     - -5.70, 0.25
+     - 0.40 x 0.50
+   * - lna_switch
+     - outn
+     - Metal5
+     - 23.50, 34.40
+     - 1.00 x 4.00
+   * - lna_switch
+     - outp
+     - Metal5
+     - -23.50, 34.40
+     - 1.00 x 4.00
+   * - lna_switch
+     - vdd
+     - Metal3
+     - 10.90, 0.25
+     - 0.60 x 0.50
+   * - lna_switch
+     - vddd
+     - Metal3
+     - -6.50, 0.25
+     - 0.40 x 0.50
+   * - lna_switch
+     - vss
+     - Metal1
+     - 4.50, 0.55
+     - 1.00 x 1.10
 
 .. end generated: pins
 

@@ -249,7 +249,8 @@ def gds_top(path):
 
 def cell_size(run, cell: str) -> tuple[float, float]:
     path = Path(run) / "cells" / cell / "flat.gds"
-    box = gds_top(path)[1].dbbox()
+    layout, top = gds_top(path)  # the cell lives only as long as its layout
+    box = top.dbbox()
     if box.empty():
         raise RunError(f"{shown(path)}: empty layout")
     return box.width(), box.height()

@@ -371,3 +371,12 @@ def test_pins_off_their_box_or_layer_fail(tmp_path, pins, message):
         tables.cell_pins(path)
     with pytest.raises(tables.RunError, match="no such file"):
         tables.cell_pins(tmp_path / "none.gds")
+
+
+def test_cell_size_of_a_drawn_cell(tmp_path):
+    folder = tmp_path / "cells" / "lna_core"
+    folder.mkdir(parents=True)
+    draw_pins(folder / "flat.gds", [("vss", 8, (-3, 0, 5, 2), (0, 1)), ("outp", 134, (0, 40, 2, 42), (1, 41))])
+    assert tables.cell_size(tmp_path, "lna_core") == pytest.approx((8, 42))
+    with pytest.raises(tables.RunError, match="no such file"):
+        tables.cell_size(tmp_path, "lna_bias")
