@@ -260,7 +260,7 @@ Electrical characteristics
 --------------------------
 
 That run is the ``signoff run signoff/lna.toml`` of one whole ``.ci/run`` on a clean clone of commit
-659a3ed, made on 2026-12-25 with an empty HOME on 8 cores (2343 s for the whole CI).
+52f4275, made on 2026-12-25 with an empty HOME on 8 cores (2110 s for the whole CI).
 
 .. begin generated: source
 
@@ -937,8 +937,8 @@ and test_done reaches 90 % of vddd within the 12.5 ns before the read at every c
 
 The comparator decides pass when (VH + V0)/2 is above VL, which under the detector's square law is
 a gain step above about 3.5 dB. It is skewed towards fail, so equal levels, as a dead signal path
-gives, latch fail. The skew is a fixed voltage (0.85 to 1.94 mV over the comparator's mismatch
-samples), while the held difference of a good part grows with the tone's power, so the pass line
+gives, latch fail. The skew is a fixed voltage (0.85 to 1.62 mV over the comparator
+bench's corners and mismatch samples in the run above), while the held difference of a good part grows with the tone's power, so the pass line
 holds only above a least tone level. The held difference is least at ff, 85 C and 1.08 V.
 
 .. list-table::

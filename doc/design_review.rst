@@ -58,8 +58,8 @@ First review
      - Blocks s21_high at ss_hot
      - Gain targets carry the spread. In the first cut the lowest schematic S21 is at ff_cold,
        not ss_hot, because the wcs resistors raise the gain at the slow corners.
-     - sparam bench at every corner on the schematic; the extracted run is not built yet and is
-       listed as pending
+     - s21_high at every corner, with the core, bias and switch extracted (the lowest S21 is now at
+       ff_cold on the extracted cells too)
    * - R6
      - A bare hold capacitor against the live detector node turns 60 to 260 fC of comparator
        kickback into 25 to 80 mV of error.
@@ -98,17 +98,19 @@ Second review
      - A replica of one 1/58 unit sets the core current with a sigma near 7 %, and no row runs
        the bias over mismatch.
      - Can miss s21_high and headroom
-     - The replica is six unit fingers each of M1 and M2, fed by a six-unit PMOS copy, and the
-       mirror errors were removed at their cause (see the design notes).
-     - own rows core_current (every corner, at most 3.8 %) and core_current_mismatch (8 samples
-       at tt, at most 8.7 %)
+     - The replica is three two-finger instances each of M1 and M2, drawn as the core's are, fed by
+       seven PMOS copies of the 50 uA diode, and the mirror errors were removed at their cause (see
+       the design notes).
+     - own rows core_current (every corner, at most 4.59 % at ss_cold) and core_current_mismatch (8 samples
+       at tt, at most 9.10 %, sample 2)
    * - C2
      - S21, NF and S11 are held on schematics, so layout parasitics could cost more than the
        1 dB allowance unseen.
      - Can pass a part below 10 dB
-     - The drawn core, bias and switch will be extracted and the sparam, noise and detector
-       benches run on them under the same rows.
-     - not built yet; listed on the pending list (extracted_rows and the three layouts)
+     - The core, bias and switch are drawn and extracted, and every bench of the macro runs on
+       the extracted cells under the same rows.
+     - every row of ``signoff/lna.toml`` in CI, on the extracted cells; each cell's own
+       configuration with DRC, LVS and one row on that cell
    * - C3
      - Held levels droop through switch leakage at a real tester's strobe spacing, and V0 is held
        longest.
@@ -132,8 +134,9 @@ Second review
        samples run only at tt.
      - Can fail good parts
      - A PMOS input pair of 256 um2 a side with a preamplifier ahead of the latch. The decision
-       voltage at the comparator input in the system bench is 4.0 to 6.4 mV over the corners and
-       the mismatch samples of the whole CI run, against a skew near 2 mV then (1.5 mV after F5).
+       voltage at the comparator input in the system bench is 3.7 to 7.4 mV over the corners and
+       the mismatch samples of the whole CI run of 52f4275, against a skew of 0.85 to 1.62 mV over the
+       comparator bench's samples.
      - own rows function_mismatch_ss_hot (4 samples at ss_hot) and comparator_skew_mismatch
        (8 samples at tt, the skew must stay towards fail)
 
@@ -142,9 +145,8 @@ Review of the first cut
 
 The landed first cut was reviewed by running its benches at the corners and at the crossings of the
 specified ranges, and by hand calculation for F9. The figures of the failing cases come from those
-runs, on the schematic. The figures of the fixes come from the whole ``.ci/run`` named in the
-README, or where that run prints none, from ``signoff sim`` runs of the named bench, also on the
-schematic.
+runs, on the schematic. The figures of the fixes come from the whole ``.ci/run`` of 52f4275, on the
+extracted cells, except where a fix names another run.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +162,7 @@ schematic.
        bcs passives, where the low-gain S21 fell to about 4 dB.
      - Blocks nf at a crossing
      - The core on the RF model with more first-stage gain and current; the step at ff and 85 C fell
-       from 9.5 to 7.8 dB. NF there is now 4.54 to 4.69 dB.
+       from 9.5 to 7.8 dB. NF there is now 3.93 dB at 1.08 V and 3.82 dB at 1.32 V.
      - own row nf_fast_hot (ff_cold at 85 C, 1.08 and 1.32 V); the ss, bcs, 85 C case in
        doc/crossings.rst
    * - F2
@@ -186,14 +188,14 @@ schematic.
      - Loses power gain
      - L3 1.45 nH and C_out 0.44 pF for the high-gain state. For the low-gain state, whose shunt
        leaves the drain below 50 ohm, a PMOS-switched 0.6 pF beside each C_out re-matches the
-       output, with 67 ohm arms. S22 is now -11.6 to -16.7 dB (high) and -10.1 to -11.4 dB (low).
+       output, with 67 ohm arms. S22 is now -12.6 to -17.4 dB (high) and -9.9 to -11.8 dB (low).
      - own rows s22_high and s22_low
    * - F5
      - At ff and 85 C the good part's held difference was 2.5 mV against a 1.9 mV fail skew, and no
        mismatch row ran there.
      - Can fail good parts
      - Detector levels raised 14 % by 0.29 pF coupling capacitors, and the skew set near the middle
-       of the held difference at ff, 85 C, 1.08 V (1.6 mV against 3.2 to 3.4 mV).
+       of the held difference at ff, 85 C, 1.08 V (a skew of 0.85 to 1.62 mV against 3.84 to 4.08 mV at -25 dBm).
      - own row function_mismatch_ff_hot (8 samples at ff_cold with 85 C and 1.08 V), with
        comparator_dead_path and comparator_skew_mismatch
    * - F6
@@ -255,8 +257,8 @@ capacitances in its netlist.
        high-gain S22 reached only -7.96 dB at ss_cold and -8.76 dB at ss_hot; mu fell to 1.0007 at
        ff_cold.
      - Blocks s22_high; stability with no margin
-     - A 742-ohm rppd from each d2 to vdd in the switch cell. s22_high is now -12.7 dB at its worst
-       corner (ss_cold) and mu 1.016 at every corner, at a cost of about 0.3 dB of gain step.
+     - A 742-ohm rppd from each d2 to vdd in the switch cell. s22_high is now -12.6 dB at its
+       worst corner (ss_cold) and mu 1.016 at every corner, at a cost of about 0.3 dB of gain step.
      - own rows s22_high and s22_low and the rows stability and gain_step, at every corner on the
        extracted cells
 
@@ -400,3 +402,107 @@ fault's, which signoff's faults check read on a patched copy.
        notes, "Model fault: the second circuit fault, and seventeen slips read through a floor").
      - own row model_gain_step (the model's fitted step, at least 6 dB at every corner); faults
        check, weak_gain_switch on gain_step and on model_gain_step
+
+Review of the drawn macro at the tester
+---------------------------------------
+
+The signed-off macro was reviewed by measuring the three GDS of a clean-clone CI run, by reading
+the undrawn self-test cells and their benches, and by short decks run for the review. The failing
+cases below come from those measurements and decks. The fixes were checked with ``signoff sim`` of
+the named bench and ``signoff run`` of the drawn cell's configuration at the commits named, and
+the whole ``.ci/run`` of 52f4275 holds every row named under "Covered by".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The replica's Ls and L1 copies (12.5 and 13.2 ohm) were reached through 0.26 um tracks 60 to
+       70 um long with single vias, about 64 ohm on the s1r side and 59 ohm on the ground side
+       with the kit's Magic sheet and via resistances. With those in series with rls the tt bias
+       deck read 10.69 mA of core current instead of 6.685 mA, and no run could see it, because
+       every cell was extracted with capacitance only. The old drawing extracted with its wiring
+       resistance read 11.25 mA at tt (63.7 % high).
+     - Core current and supply power off in silicon
+     - Each replica row sits on the far end of its own resistor, strapped over its whole width
+       with via arrays; rls returns to vss on its own strap (Kelvin); vdd, vss and rd are 1 to 2 um
+       wide. The wiring left is written beside the devices (0.33 and 0.15 ohm in the source path by
+       hand, 1.0 and 0.7 ohm by Magic, about 0.5 % of core current at tt).
+     - ``signoff/lna_bias.toml`` extracts the bias with ``parasitics = "rc"``, and its own rows
+       core_current and bias_loop_stability run there at every corner
+   * - W2
+     - Of eighteen single changes to a copy of ``layout/rules.py``, seven passed every test: Metal4
+       typed as layer 51 or left out, the Metal1 width threshold at 0.6 or 0.15 um, the run
+       threshold at 2 um on Metal1 and on Metal2 to 5, and the n-well left in the ties.
+     - Rule script can miss a violation
+     - Cases on every metal for both wide-space rules, a 0.35 um Metal1 line at 0.21 um and at
+       exactly 0.30 um, a 1.5 um run, and P+ in an n-well between N+ and a tie 25 um away, each
+       drawn in both orders, with the kit's rule values cited (``tests/cases/layout_rules.toml``).
+       Each of the seven changes, applied to a scratch copy, fails at least one case.
+     - ``tests/test_layout_rules.py`` in CI
+   * - W3
+     - The README called the bias common-centroid, but the PMOS diode sat about 8 um off the
+       centroid of its copies in x and 7 um in y, the iref and n1d units alternated ABAB with
+       centroids 2.3 um apart, and the OTA's input pair was placed AB.
+     - Offset in the current ratio
+     - The diode and its seven copies in halves, with the diode's halves crossed about the
+       centroid; the iref and n1d units on eleven places with one centroid on a middle dummy; the
+       input pair in halves, ABBA.
+     - core_current_mismatch (8 samples at tt) and core_current in both configurations
+   * - W4
+     - The replica's single-finger actives (0.81 um wide at 1.41 um, 0.34 um of diffusion on both
+       sides) were not a copy of the core's two-finger units (1.32 um wide at 1.6 um, 0.34 and
+       0.85 um beside each gate), so a stress or diffusion-length effect would shift the ratio.
+     - Ratio error in silicon
+     - Three w=8u ng=2 instances of M1 and three w=4u ng=2 of M2 at the core's pitch, with dummies
+       at the row ends, repeated in the schematic; the ratio stays 6/58.
+     - LVS of lna_bias; core_current and core_current_mismatch
+   * - W5
+     - Each core half had one 46 by 1 um substrate tie between its rows and no guard ring, and
+       reached the vss pin through about 7.6 ohm of Metal1.
+     - Substrate noise and latch-up margin
+     - A strapped ptap1 ring around each half's rows with a bar between them, and vss on Metal1 to
+       Metal5 out to a pin at each outer edge where Ls returns (about 2.1 ohm). The worst tie
+       distance fell from 6.9 to 4.4 um, and S21 at tt from 16.715 to 16.666 dB (sparam at tt).
+     - DRC, LVS and core_s21_high in ``signoff/lna_core.toml``; ``layout/rules.py``; the layout
+       fault short_source_strap, rebased on the new drawing
+   * - T1
+     - test_pass and test_done carried 1 pF. Into a tester's 50 pF and 1 Mohm the pad driver rose
+       to 90 % of vddd in 22.5 ns at ss, -20 C, 1.08 V, after the datasheet's read time.
+     - Tester reads a wrong bit
+     - Every bench loads both pins with 50 pF and 1 Mohm, and the pad driver is 2.5 times wider
+       (9.1 ns to 90 % on the driver alone at that corner).
+     - own row pad_settle (test_done at 90 % within the 12.5 ns before the read, every corner)
+   * - T2
+     - The fail skew is a fixed voltage while the held difference follows the tone's power, so the
+       pass line depends on the tone level, and only -25 dBm was run. A good part at ff, 85 C and
+       1.08 V would stop passing near -27 to -28 dBm.
+     - Good parts fail at a low tone
+     - The datasheet gives the tone window from runs (-26 to -15 dBm); a third sequence at -26 dBm
+       runs in the same runs as function_mismatch_ff_hot. The held difference there was 2.99 to
+       3.20 mV in the run of 52f4275, against skews of 0.85 to 1.62 mV, so the design needed no
+       change. The weak-step case
+       of the comparator bench gets its own row.
+     - own rows function_window_low (8 samples at ff, 85 C, 1.08 V) and comparator_weak_step
+   * - T3
+     - The equal-level sequence raised the tone by the first cut's 9.3 dB step, while the extracted
+       cells' step is about 7.1 dB, and VL read 0.51 to 1.11 dB above VH.
+     - Equal-level check not at equal levels
+     - The raise is the step that the detector reads at each corner (7.66 to 8.38 dB), and the
+       bench prints VL - VH in dB.
+     - own rows function_equal_level and equal_level_match (within 0.2 dB, every corner)
+   * - T4
+     - The comparator and hold benches drove the holds from a PWL source behind 5 kohm and 1.2 pF,
+       a stand-in for the detector.
+     - Decision and droop not on the real source
+     - Both benches drive the holds from peak_detector fed from 50 ohm by a tone (1 GHz for the
+       comparator, because at 500 MHz the ripple moved the held levels by up to 1.1 mV, and 250 MHz
+       for the 1 us hold runs), with each level found from a six-step calibration staircase of
+       the same run.
+     - comparator_dead_path, comparator_small_step, comparator_weak_step,
+       comparator_skew_mismatch and hold_droop

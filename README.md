@@ -31,7 +31,7 @@ rf_inp -C_in- Lg - M1 (W1) <- Rb1 <-------------------------- VG1
 ## Results
 
 The table below is typed out by `doc/results_table.py` from `build/signoff/lna` of one whole
-`.ci/run` on a clean clone of commit 659a3ed, with an empty HOME on 8 cores (2343 s in all). The core,
+`.ci/run` on a clean clone of commit 52f4275, with an empty HOME on 8 cores (2110 s in all). The core,
 bias and switch are drawn, and every bench that holds them simulates their extracted netlists
 (capacitance only), with the lumped `ind_q10` inductors around them. The bias is also extracted with
 its wiring resistance (`parasitics = "rc"`) in its own configuration, `signoff/lna_bias.toml`, where
@@ -50,91 +50,103 @@ figures are in mV.
 
 | Row | Limit | Figure | Status | View | Run |
 |---|---|---|---|---|---|
-| s21_high | >= 10 dB | 16.72 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| nf | <= 5 dB | 3.24 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| nf_typical | <= 3.5 dB | 3.24 | stretch, met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
-| s11 | <= -7 dB | -15.02 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| gain_step | >= 6 dB | 7.089 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| s21_high | >= 10 dB | 16.67 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| nf | <= 5 dB | 3.256 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| nf_typical | <= 3.5 dB | 3.256 | stretch, met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
+| s11 | <= -7 dB | -14.96 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| gain_step | >= 6 dB | 7.087 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
 | stability | >= 1 | 1.016 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| bias_stability | >= 45 deg | 81.96 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| detector_step | <= 1.5 dB | 0.3758 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| detector_step_mismatch | <= 1.5 dB | 0.3978 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 1; judged at tt, 8 mismatch samples |
+| bias_stability | >= 45 deg | 79.84 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| detector_step | <= 1.5 dB | 0.375 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| detector_step_mismatch | <= 1.5 dB | 0.3833 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 1; judged at tt, 8 mismatch samples |
 | headroom | >= 150 mV | 177.5 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_cold; judged at ss_cold |
-| power | <= 10 mW | 8.913 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
+| power | <= 10 mW | 8.915 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
 | function_typical | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at tt |
 | function | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
 | function_mismatch | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 1; judged at tt, 4 mismatch samples |
-| model_s21 | <= 1 dB | 0.0161 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| iip3 | >= -14 dBm | -6.859 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| p1db | >= -22 dBm | -17.25 | stretch, met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| model_s21 | <= 1 dB | 0.017 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| iip3 | >= -14 dBm | -6.806 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| p1db | >= -22 dBm | -17.18 | stretch, met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
 | logic_bench | <= 0 | 0 | met | RTL with a behavioural model | run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
 | logic_reset | <= 0 | 0 | met | RTL with a behavioural model | run once: the sequencer is simulated as RTL around a behavioural model typed at tt, and the system bench runs the logic at every corner |
 | flow_violations | <= 0 | 0 | met | the flow's Liberty corners | run once: the flow runs its own slow and fast Liberty corners in one run |
 | flow_setup_slack | >= 0 ns | 6.592 | met | the flow's Liberty corners | run once: the flow runs its own slow and fast Liberty corners in one run |
 | flow_hold_slack | >= 0 ns | 0.2547 | met | the flow's Liberty corners | run once: the flow runs its own slow and fast Liberty corners in one run |
-| core_current | <= 10 % | 2.729 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| core_current_mismatch | <= 10 % | 5.609 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 1; judged at tt, 8 mismatch samples |
-| logic_drivers | <= 0 | 0 | met | schematic | tt; judged at tt |
-| function_mismatch_ss_hot | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_hot sample 1; judged at ss_hot, 4 mismatch samples |
-| comparator_dead_path | <= 0 | 0 | met | schematic | tt; judged at every corner |
-| comparator_small_step | >= 1 | 1 | met | schematic | tt; judged at every corner |
-| comparator_skew_mismatch | >= 0 | 1.206 | met | schematic | tt sample 8; judged at tt, 8 mismatch samples |
-| hold_droop | <= 0.5 | 0.19 | met | schematic | ff_cold temp=85; judged at ff_cold |
+| function_mismatch_ff_hot | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ff_cold edge_sequence=1 temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
+| function_window_low | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ff_cold edge_sequence=1 temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
 | function_equal_level | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| equal_level_match | >= -0.2 and <= 0.2 dB | -0.04443 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| function_mismatch_ss_hot | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_hot sample 1; judged at ss_hot, 4 mismatch samples |
 | function_vddd_high | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt vdd=1.08 vddd=1.32; judged at tt |
 | function_vdd_high | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt vdd=1.32 vddd=1.08; judged at tt |
-| s22_high | <= -10 dB | -17.67 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| s22_low | <= -7 dB | -10.64 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| headroom_mismatch | >= 150 mV | 161.1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_cold sample 1; judged at ss_cold, 8 mismatch samples |
-| nf_fast_hot | <= 5 dB | 3.915 | met | extracted cells (lna_core, lna_bias, lna_switch) | ff_cold temp=85 vdd=1.08; judged at ff_cold |
-| function_mismatch_ff_hot | >= 1 | 1 | met | extracted cells (lna_core, lna_bias, lna_switch) | ff_cold temp=85 vdd=1.08 vddd=1.08 sample 1; judged at ff_cold, 8 mismatch samples |
-| model_gain_step | >= 6 dB | 7.108 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
-| model_s21_band | <= 1 dB | 0.2201 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| pad_settle | <= 12.5 ns | 6.576 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| core_current | <= 10 % | 2.7 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| core_current_mismatch | <= 10 % | 9.103 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt sample 2; judged at tt, 8 mismatch samples |
+| logic_drivers | <= 0 | 0 | met | schematic | tt; judged at tt |
+| comparator_dead_path | <= 0 | 0 | met | schematic | tt; judged at every corner |
+| comparator_small_step | >= 1 | 1 | met | schematic | tt; judged at every corner |
+| comparator_weak_step | <= 0 | 0 | met | schematic | tt; judged at every corner |
+| comparator_skew_mismatch | >= 0 | 0.8461 | met | schematic | tt sample 1; judged at tt, 8 mismatch samples |
+| hold_droop | <= 0.5 | 0.1706 | met | schematic | ff_cold temp=85; judged at ff_cold |
+| s22_high | <= -10 dB | -17.42 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| s22_low | <= -7 dB | -10.62 | met | extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| headroom_mismatch | >= 150 mV | 162 | met | extracted cells (lna_core, lna_bias, lna_switch) | ss_cold sample 2; judged at ss_cold, 8 mismatch samples |
+| nf_fast_hot | <= 5 dB | 3.929 | met | extracted cells (lna_core, lna_bias, lna_switch) | ff_cold temp=85 vdd=1.08; judged at ff_cold |
+| model_gain_step | >= 6 dB | 7.105 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
+| model_s21_band | <= 1 dB | 0.2291 | met | model fitted to the extracted cells (lna_core, lna_bias, lna_switch) | tt; judged at every corner |
 
-The worst corners of the same run: S21 16.4 dB at ff_cold, NF 3.86 dB at ss_hot (low gain), S11
--12.2 dB at ss_hot, gain step 6.97 dB at ss_hot, mu 1.016 at ss_cold, S22 -12.7 dB (high gain, ss_cold)
-and -9.9 dB (low gain, ff_cold), phase margin 76 deg at ff_cold, detector step error 0.38 dB at ff_cold,
-core current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.91 dB at 1.08 V and 3.80 dB at 1.32 V.
-The good sequence's held difference, (VH + V0)/2 - VL on the hold node, is 3.94 mV at its least
-(ff, 85 C, 1.08 V, sample 4), against the comparator's skew of 1.21 to 1.94 mV over its 8 samples, and the equal-level sequence latched
-fail by 12.3 to 15.9 mV. On the extracted cells the core has about 2 dB more gain and 0.65 dB less
-NF at tt than on its schematic (14.9 dB and 3.90 dB in the last whole run on the schematic), and the
-stretch rows nf_typical (3.24 dB) and p1db are met.
+The worst corners of the same run: S21 16.35 dB at ff_cold, NF 3.89 dB at ss_hot (low gain), S11
+-12.2 dB at ss_hot, gain step 6.97 dB at ss_hot, mu 1.016 at ss_cold, S22 -12.6 dB (high gain, ss_cold)
+and -9.9 dB (low gain, ff_cold), phase margin 74 deg at ff_cold, detector step error 0.38 dB at ff_cold,
+core current error 4.6 % at ss_cold. At ff and 85 C the NF is 3.93 dB at 1.08 V and 3.82 dB at 1.32 V.
+The good sequence's held difference, (VH + V0)/2 - VL on the hold node, is 3.84 mV at its least
+(ff, 85 C, 1.08 V, sample 5), and 2.99 to 3.20 mV in the same runs' sequence at -26 dBm, against the
+comparator bench's skew of 0.85 to 1.58 mV over its 8 samples (1.62 mV at ff_cold). test_done settles
+to 90 % of vddd 4.4 to 10.1 ns after strobe 5 over the 22 system runs, at its slowest at ss_hot. The
+equal-level sequence read VL - VH of -0.04 to +0.12 dB and latched fail by 9.6 to 12.9 mV. Over its
+8 mismatch samples at tt the core current error reaches 9.1 % (sample 2), close to its 10 % limit;
+the design notes say what is known of that spread. On the extracted cells the core has about 1.8 dB
+more gain and 0.64 dB less NF at tt than on its schematic (14.9 dB and 3.90 dB in the last whole run
+on the schematic), and the stretch rows nf_typical (3.26 dB) and p1db are met.
 
-The model, fitted at each corner, reads an IIP3 of -6.86 dBm at tt and -7.80 dBm at its worst
+The model, fitted at each corner, reads an IIP3 of -6.81 dBm at tt and -7.74 dBm at its worst
 (ss_cold). The transistors' own intercept over -35 and -30 dBm per tone, the fit's target, is
--6.99 dBm at tt and -7.84 dBm at ss_cold. The model's intercept lies 0.05 to 0.15 dB above the transistors' at the four corners,
-and the transistors' IM3 slope over that window is 2.99 to 3.03. Its P1dB is -17.03 to -17.34 dBm.
-Its S21 over the band differs from the transistors' by 0.38 dB at most over both states (ss_cold), and
-its gain step is 6.99 dB at its least (ss_hot). The S21 error at 5.775 GHz (0.047 dB at its worst) is
+-6.93 dBm at tt and -7.79 dBm at ss_cold. The model's intercept lies 0.05 to 0.15 dB above the
+transistors' at the four corners, and the transistors' IM3 slope over that window is 2.99 to 3.03.
+Its P1dB is -16.96 to -17.28 dBm. Its S21 over the band differs from the transistors' by 0.39 dB at
+most over both states (ss_cold), and its gain step is 6.99 dB at its least (ss_hot). The S21 error
+at 5.775 GHz (0.048 dB at its worst) is
 small by construction, because the fit sets each state's transconductance from S21 there.
 
-`signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 38 of 38 items
-(1993 s) and the faults check at 4 of 4 (245 s). The planted faults failed their rows on patched
-copies: open_ls failed s21_high (4.31 dB at its worst corner), weak_gain_switch failed gain_step
-(1.94 dB) and, through the fit, the model's model_gain_step (1.95 dB), and early_pass_latch failed
+`signoff run signoff/lna.toml` of that run ended SIGNOFF PASS, with the spec check at 42 of 42 items
+(1931 s) and the faults check at 4 of 4 (86 s). The planted faults failed their rows on patched
+copies: open_ls failed s21_high (4.39 dB at its worst corner), weak_gain_switch failed gain_step
+(1.93 dB) and, through the fit, the model's model_gain_step (1.94 dB), and early_pass_latch failed
 logic_bench (189 failures). The specification asks for two circuit faults, one of which moves a
 figure of the model, and open_ls and weak_gain_switch are those two. The three cells' own
-configurations ended SIGNOFF PASS, and the layout fault short_source_strap failed LVS in
-`signoff/lna_core.toml`. `signoff/pending` is empty. `doc/design_notes.rst` keeps the seventeen
+configurations ended SIGNOFF PASS, lna_bias with its wiring resistance extracted and its
+core_current row met (4.20 % at its worst corner, ss_cold), and the layout fault short_source_strap
+failed LVS in `signoff/lna_core.toml`. `signoff/pending` is empty. `doc/design_notes.rst` keeps the seventeen
 slips tried earlier for a model fault as a record of the old two-tone.
 
 The crossings of the specified ranges beyond the four corners are in `doc/crossings.rst`, from
-`make crossings`, with one section for the schematic and one for the extracted cells. On the
-extracted cells every binding row was met at all eight crossings (80 runs). The power row, held at tt
-alone, read 10.03 and 10.16 mW with fast devices at 1.32 V there. Those runs were made before the
-system bench moved to xtrtol 14 and the detector bench to the trapezoidal rule, before the model
-bench existed, and before the system and detector benches took their present shorter sequences;
-`make crossings` has not been run again since.
+`make crossings`, which ran once on the final circuits at commit 8f17010ce1 on 2026-12-25 (80 runs,
+with the core, bias and switch extracted). Every binding row was met at all eight crossings, and
+every run reached a DC operating point on ngspice's sparse solver. The power row, held at tt alone,
+read 10.03 and 10.16 mW with fast devices at 1.32 V and wcs passives, the highest supply power of the
+crossings, against 8.92 mW at tt. The equal-level bench does not run there, because its tone raise
+is calibrated at the four corners. The record's schematic section is older and marked superseded.
+The system fixture's step hints through the comparator's decision (commit 52f4275) came after that
+record and change no circuit; the crossings were not run again with them.
 
 Every ngspice deck run of the spec check in the run above (84 runs) reached a true DC operating
-point: 83 of their logs show dynamic gmin stepping completed, the log of logic_smoke shows its
-operating point reached without stepping, and none shows a transient operating point. The bias
+point: 83 of their logs show dynamic gmin stepping completed, the 84th (logic_smoke, lna_logic
+alone) prints its initial transient solution with no stepping note, because its operating point
+converged without gmin or source stepping, and none shows a transient operating point. The bias
 has a start-up branch, the comparator's output latch is cleared while its clock is low, and the
 sequencer's idle outputs leave the holds tracking (doc/design_notes.rst). Every bench uses
 ngspice's default sparse solver: with the core extracted, KLU found no operating point at ss with bcs
-passives at -20 C (doc/design_notes.rst). The earlier crossings on the extracted cells used KLU for
-five of the eight system runs.
+passives at -20 C (doc/design_notes.rst).
 
 ## Ports
 
@@ -188,34 +200,43 @@ with eight runs in parallel and the core, bias and switch extracted.
 
 | Bench | Analysis | Figures | Time at tt |
 |---|---|---|---|
-| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 17 s |
+| sparam | .sp on four single-ended ports, both states, mixed mode by `benches/sparam_post.py` | s21_high_db, s11_worst_db, gain_step_db, mu_min, s22_high_db, s22_low_db | 18 s |
 | noise | .noise with a floating 100-ohm source, both states, NF at 290 K by `benches/noise_post.py` | nf_worst_db | 9 s |
-| headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 15 s |
-| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then operating points with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 74 s |
-| power | 400 ns idle transient, high gain, test_en low | supply_mw | 23 s |
-| detector | 53 ns transient (RF off, then high and low gain at -25 dBm for 25 ns each) read on the hold node, a DC sweep of the hold node for det_out, then .ac in both states | step_error_db, high_level_mv, hold_step_error_db, pad_step_error_db | 262 s |
-| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe, and a third sequence at -26 dBm in the runs at ff, 85 C and 1.08 V | selftest_pass, decision_good_mv, pad_settle_ns, edge_pass | 244 s |
-| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe with the tone raise of its corner | equal_level_fail, equal_level_db, margin_equal_mv | 483 s |
-| logic_smoke | lna_logic alone, two sequences | logic_errors | 20 s |
-| comparator | peak_detector, track_hold and latch_comparator through the sequence, driven from 50 ohm by a 1 GHz tone whose levels come from a calibration staircase in the same run | skew_mv, dead_path_pass, small_step_pass, weak_step_pass | 13 s |
-| hold | peak_detector and the holds over a 1 us strobe period, driven by a 250 MHz tone at three level pairs from a calibration staircase | droop_mv | 3 s |
-| model | command `benches/model_bench.py`: the fit's transistor runs (S-parameters, .noise, detector at four levels, two-tone at -35 and -30 dBm per tone and single tone at -20 and -15 dBm, each 20 ns of settling and a record at a fixed 9.77 ps step), then the model's runs | s21_error_db, iip3_dbm, p1db_in_dbm, transistor_iip3_dbm, iip3_error_db and the record figures | 493 s |
-| model_linear | command `benches/model_linear_bench.py`: the transistors' S-parameters at the pins and in the fixture, the linear fit, and the model's S-parameter run | gain_step_db, s21_band_error_db | 38 s |
-| logic | command `benches/logic_bench.py`: the sequencer's self-checking bench (Verilator) and reset test (Icarus), run once | failures, unknown_outputs | 17 s |
-| flow | command `flow/run.sh`: the stock OpenROAD flow of the sequencer, run once | violations, setup_slack_ns, hold_slack_ns, density_errors | 76 s |
+| headroom | 2 us transient, high gain; each device's Vdsat from 58 single-finger probe devices driven by copies of its node voltages | vds_margin_mv | 13 s |
+| bias | start-up transient from a vdd ramp with VG1 at 0, two AC runs through a Tian probe at the OTA input, then operating points with the inductors' DC resistance halved and doubled | phase_margin_deg, core_current_error_pct, startup_us, core_current_rdc_half_ma, core_current_rdc_double_ma | 68 s |
+| power | 400 ns idle transient, high gain, test_en low | supply_mw | 20 s |
+| detector | 53 ns transient (RF off, then high and low gain at -25 dBm for 25 ns each) read on the hold node, a DC sweep of the hold node for det_out, then .ac in both states | step_error_db, high_level_mv, hold_step_error_db, pad_step_error_db | 237 s |
+| system | 309 ns transient of the whole macro with lna_selftest in d_cosim, good and no-RF tester sequences at a 25 ns strobe, and a third sequence at -26 dBm in the runs at ff, 85 C and 1.08 V | selftest_pass, decision_good_mv, pad_settle_ns, edge_pass | 262 s (the runs at ff, 85 C with the third sequence 441 to 471 s) |
+| system_equal | 149 ns transient of the whole macro, the equal-level tester sequence at a 25 ns strobe with the tone raise of its corner | equal_level_fail, equal_level_db, margin_equal_mv | 274 s |
+| logic_smoke | lna_logic alone, two sequences | logic_errors | 19 s |
+| comparator | peak_detector, track_hold and latch_comparator through the sequence, driven from 50 ohm by a 1 GHz tone whose levels come from a calibration staircase in the same run | skew_mv, dead_path_pass, small_step_pass, weak_step_pass | 42 s |
+| hold | peak_detector and the holds over a 1 us strobe period, driven by a 250 MHz tone at three level pairs from a calibration staircase | droop_mv | 90 s |
+| model | command `benches/model_bench.py`: the fit's transistor runs (S-parameters, .noise, detector at four levels, two-tone at -35 and -30 dBm per tone and single tone at -20 and -15 dBm, each 20 ns of settling and a record at a fixed 9.77 ps step), then the model's runs | s21_error_db, iip3_dbm, p1db_in_dbm, transistor_iip3_dbm, iip3_error_db and the record figures | 459 s |
+| model_linear | command `benches/model_linear_bench.py`: the transistors' S-parameters at the pins and in the fixture, the linear fit, and the model's S-parameter run | gain_step_db, s21_band_error_db | 24 s |
+| logic | command `benches/logic_bench.py`: the sequencer's self-checking bench (Verilator) and reset test (Icarus), run once | failures, unknown_outputs | 19 s |
+| flow | command `flow/run.sh`: the stock OpenROAD flow of the sequencer, run once | violations, setup_slack_ns, hold_slack_ns, density_errors | 89 s |
 
-The whole `.ci/run` named under Results took 2343 s (39 minutes) on 8 cores. That meets the limit of
-45 minutes and misses the aim of 30 minutes by 9 minutes. The spec check of `signoff/lna.toml` took
-1993 s and its faults check 245 s; the venv, pytest, the layouts, the rule script and the three
-cells' configurations took the remaining 105 s. The spec check ran 15,178 s of runs on 8 cores
-(1,897 s if they packed perfectly): the system bench 6,891 s (22 runs of 236 to 469 s), the detector
-bench 3,023 s (12 runs of 226 to 344 s), the model bench 1,899 s (4 runs of 402 to 510 s, each with
-up to three ngspice runs of its own), system_equal 1,877 s (4 runs of 410 to 524 s), the bias bench
-780 s and all the rest 708 s. Runs start in the order of the rows, so the system runs of
-function_mismatch_ff_hot and the model_linear runs are among the last.
+The whole `.ci/run` named under Results took 2110 s (35 minutes) on 8 cores. That meets the limit of
+45 minutes and misses the aim of 30 minutes by 5 minutes. The spec check of `signoff/lna.toml` took
+1931 s and its faults check 86 s; the venv, pytest, the layouts, the rule script and the three
+cells' configurations took the remaining 93 s. The spec check ran 15,217 s of runs on 8 cores
+(1,902 s if they packed perfectly): the system bench 7,532 s (22 runs of 193 to 471 s, the eight
+at ff, 85 C with their third sequence 441 to 471 s), the detector bench 2,885 s (12 runs of 227 to
+261 s), the model bench 1,853 s (4 runs of 431 to 491 s, each with up to three ngspice runs of its
+own), system_equal 1,090 s (4 runs of 223 to 317 s), the bias bench 713 s, the comparator bench
+516 s (12 runs of 42 to 45 s, with the detector and its calibration staircase) and all the rest
+628 s. Runs start in the order of the rows, the locked rows first, so `signoff/lna.toml` lists its
+longest own rows first and the short runs fill the end.
 
-The previous whole run, on commit 483e42e, took 4995 s, with 4567 s in the spec check. These changes
-cut it, none of which drops a row, corner, mismatch sample or sequence (`doc/design_notes.rst`):
+The previous whole CI run that passed, on commit 659a3ed, took 2343 s. The self-test rows added
+since (the third sequence at -26 dBm, pad settling, the equal-level match and the weak step) add no
+runs, the comparator and hold benches grew from 13 and 3 s to 42 and 90 s with the detector in
+front, and the equal-level runs became shorter with the smaller tone raise. The whole run of 43d6440
+failed one run of function_mismatch_ff_hot on a time step too small in the comparator's decision,
+which the step hints of 52f4275 mend (doc/design_notes.rst), and its time is not counted.
+
+An earlier whole run, on commit 483e42e, took 4995 s, with 4567 s in the spec check. These changes
+of 659a3ed cut it, none of which drops a row, corner, mismatch sample or sequence (`doc/design_notes.rst`):
 - The system bench runs the good and no-RF sequences at a 25 ns strobe (40 ns before the compare
   phase), so its transient fell from 690 to 309 ns. The equal-level sequence runs on its own bench
   at the four corners.
@@ -224,7 +245,7 @@ cut it, none of which drops a row, corner, mismatch sample or sequence (`doc/des
 - The bias bench takes the inductor resistance spread from operating points instead of two more
   start-up transients.
 
-The model bench grew from 423 to 493 s at tt, because its fit now runs two two-tone levels, a
+In 659a3ed the model bench grew from 423 to 493 s at tt, because its fit now runs two two-tone levels, a
 compression run and a model run for each share of the soft limit.
 
 The extracted core has 232 single-finger RF-mode devices where the schematic has 116 two-finger
@@ -358,8 +379,8 @@ PMOS and both rppd arms symmetric between d2p and d2n.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) | DRC | LVS | Own rules (LU.b worst tie distance) | Own row, worst corner |
 |---|---|---|---|---|---|---|---|
-| lna_core | 160.8 x 84.0 | 13511 | 484 | 0 errors | match | pass (6.9 um) | core_s21_high 16.5 dB |
-| lna_bias | 120.7 x 106.2 | 12822 | 724 | 0 errors | match | pass (10.4 um) | bias_loop_stability 76.4 deg |
+| lna_core | 160.8 x 84.0 | 13511 | 496 | 0 errors | match | pass (4.4 um) | core_s21_high 16.5 dB |
+| lna_bias | 125.5 x 110.0 | 13814 | 777 | 0 errors | match | pass (10.9 um) | bias_loop_stability 74.2 deg, core_current 4.20 % (rc extraction) |
 | lna_switch | 48.0 x 49.0 | 2352 | 107 | 0 errors | match | pass (2.7 um) | switch_gain_step 6.34 dB |
 
 The figures are from the `.ci/run` named under Results: the kit's KLayout deck with antenna and
