@@ -468,7 +468,9 @@ the whole ``.ci/run`` of 52f4275 holds every row named under "Covered by".
      - Substrate noise and latch-up margin
      - A strapped ptap1 ring around each half's rows with a bar between them, and vss on Metal1 to
        Metal5 out to a pin at each outer edge where Ls returns (about 2.1 ohm). The worst tie
-       distance fell from 6.9 to 4.4 um, and S21 at tt from 16.715 to 16.666 dB (sparam at tt).
+       distance fell from 6.9 to 4.4 um, and S21 at tt from 16.715 to 16.666 dB (sparam at tt, extracted
+       cells, commits 053535a and d6aa99c). The ring's resistance is worked out by hand and not
+       extracted.
      - DRC, LVS and core_s21_high in ``signoff/lna_core.toml``; ``layout/rules.py``; the layout
        fault short_source_strap, rebased on the new drawing
    * - T1

@@ -38,8 +38,10 @@ its wiring resistance (`parasitics = "rc"`) in its own configuration, `signoff/l
 its own core_current and bias_loop_stability rows run on that netlist with the core and switch as
 schematics. `signoff/lna.toml` keeps the bias at capacitance only, because with the rc netlist one
 system run at tt took 385 to 393 s instead of 322 to 334 s (about 17 % more, and 3 to 5 minutes
-more of CI). The wiring resistance left in the replica's source path adds about 0.5 % to the core
-current at tt (bias bench, both extractions). The detector, holds, comparator
+more of CI; `signoff sim` at commits 0dbc34a and 121d6fa). The wiring resistance left in the
+replica's source path adds about 0.5 % to the core current at tt (bias bench with each extraction,
+commits 121d6fa and ae43b4c). The core's own wiring resistance, such as the vss path below, is not
+extracted in any configuration, so no figure includes it. The detector, holds, comparator
 and logic buffers are not drawn and stay schematic in every bench, and the comparator, hold and
 logic_drivers rows run on schematic cells alone. The View column says which of these a figure comes
 from: the extracted cells, the schematic, the Verilog-A model fitted at each corner to the extracted
